@@ -1,0 +1,227 @@
+.. ---------------------------------------------------------------------------
+.. design_notes.rst    design failures met, with cause and fix
+.. ---------------------------------------------------------------------------
+
+==========================
+Alchron design notes
+==========================
+
+Each note records a design failure met while the blocks were built, its cause
+and its fix. Figures come from schematic runs of the block benches named in
+each note, through ``signoff sim``, unless the note says otherwise.
+
+1 Coarse chain and bias
+=======================
+
+1.1 Unstarved floor of the first cell
+-------------------------------------
+
+The first cell starved both inverters on both sides (switches 3 times kit
+size, l = 0.15). Its delay with the bias fully on was 68 ps at tt, 96 ps at
+slow and 99 ps at slow_cold (cell_current), so the unstarved share was 68 %
+against the 30 % of the plan and no code reached 100 ps a cell at slow or
+slow_cold (line_span: 3.664 ns and 3.990 ns at code 63). The cause is the
+stacked starve device in every edge, with the real load of the next cell, a
+tap buffer and 2 fF of wire. Starve devices on the output side were worse
+(215 ps unstarved) because their drains triple the output capacitance.
+
+Fix: both inverters are starved below only, and the second is the first scaled
+by 1.2. Every edge then makes one starved fall and one unstarved rise. The
+unstarved share is 58 % at tt, and every corner calibrates (section 1.5).
+
+1.2 Rise and fall of a cell with one starved stage
+--------------------------------------------------
+
+Starving only the first inverter on both sides, with a plain restoring second
+inverter, left the rise and fall steps of one cell 13 to 15 ps apart over the
+corners (+3 ps at tt, -10 ps at fast). Each edge passed one starved stage and
+one unstarved stage of the opposite device type, so no vbn to vbp ratio
+balanced every corner. Fix: the NMOS-only cell of section 1.1, whose rise and
+fall differ by 1.4 ps or less at every corner.
+
+1.3 Mirror gain over corners
+----------------------------
+
+With l = 0.15 everywhere the PMOS copy ran 7 % high at fast and 25 % low at
+slow_cold, and the starve devices drew 1.2 to 1.8 times the diode current at
+fast through drain-induced barrier lowering. Fix: master and copy at l = 0.5,
+starve devices and NMOS diode at l = 0.3, which hold the gain within about 4 %.
+Wide starve devices at low current density also ran near threshold, where the
+current needed at fast collapsed; they are kept in strong inversion.
+
+1.4 DAC compression at slow_cold
+--------------------------------
+
+With 9 um starve PMOS devices on vbp, vbp sat at 0.17 to 0.21 V at slow_cold,
+the DAC legs left saturation and the DNL reached +0.48 and -0.51 LSB
+(dac_dnl). Fix: the PMOS master is 4 x 12 um at l = 0.5, which holds vbp near
+0.35 V at code 63 at slow_cold. The worst carry DNL is now 0.008 LSB.
+
+1.5 Code window
+---------------
+
+The plan aims at code 36 at tt and a window of 12 to 57, derived from a span
+that falls as 1/(32 + code). The measured span falls by only 0.3 to 1.3 % a
+code, and slow_cold needs 2.18 times the DAC current of fast, more than the
+89/44 of that window. With tt at code 36, slow and slow_cold would need codes
+above 63. Fix: the NMOS diode places tt at code 18, which gives 49 at slow, 60
+at slow_cold and 10 at fast (line_span). The detector's capture window was
+derived again from the measured slope (design review R4 and R11).
+
+1.6 Bias settling
+-----------------
+
+The first cell needed about 530 uA a cell, the master ran at 1/6.2 of that,
+and 2 pF of starve gates hung on vbp, so a 16-LSB step settled in 21 to 25 ns
+against the 12.8 ns that the search allows (mirror_settle). The NMOS-only cell
+moved the gate load to vbn alone, and a PMOS copy of 3 times the master drives
+it. A 2 times copy settled in 12.2 ns at slow; the 3 times copy settles in 9.2
+ns at slow and 9.0 ns at slow_cold.
+
+1.7 Simulator artefacts
+-----------------------
+
+- dac_dnl reported a drift of 0.15 LSB at tt. Trapezoidal integration made the
+  meter current ring by 7 uA while vbp stayed steady; the bench uses Gear
+  integration.
+- mirror_settle stopped with "timestep too small" at slow and slow_cold; the
+  bench limits its step to 100 ps.
+- line_span at a 1 ps step took 4 minutes; a 5 ps step takes 46 s and moves
+  the span by 0.08 %.
+
+2 Mux, fine section and output
+==============================
+
+2.1 Fine step spread over corners
+---------------------------------
+
+With the tunable PMOS alone the fine step was 2.3 ps at tt, and it spread 4 to
+6 times from fast to slow_cold, not the 2.9 times of the plan. Fix: the
+tunable PMOS is 1.0 um, the bin with the smallest spread (3.9 times), beside a
+fixed 0.55 um PMOS in the ordinary well that centres the step. The median step
+is 1.15 ps at tt, 0.76 ps at fast and 3.21 ps at slow_cold (fine).
+
+2.2 Steps hidden by simulator jitter
+------------------------------------
+
+At default tolerances the delay of one code jittered by 1 ps from trigger to
+trigger, and with reltol 1e-4 and trtol 1 the steps still came out between
+-0.47 and 1.9 ps at fast and slow_cold, because a code change makes later
+triggers take other time steps. Fix: the fine bench runs every rising edge at
+reltol 1e-5 and trtol 1 in a 3.6 ns window, and the rest at default settings.
+The step of an unchanged code is now 0.01 ps at fast and 0.06 ps at slow_cold,
+and the measurement fails if it exceeds 5 % of the median.
+
+2.3 Mux skew under mismatch
+---------------------------
+
+Kit-size transmission gates gave 16 to 35 ps of tap-to-tap skew over 10
+mismatch samples at tt. Gates of twice kit size and buffers of three times kit
+size bring it to 13 to 24 ps; without mismatch it is 0.3 to 0.6 ps at every
+corner (mux_skew). The 5 ps budget of the plan holds only without mismatch.
+
+2.4 Output edge
+---------------
+
+A single-stage out_buffer gave a 95 ps rise into 30 fF. Three stages (1, 2 and
+4 times kit size) give 68 ps at tt.
+
+2.5 Model bins
+--------------
+
+PMOS widths below 0.42 um at l = 0.15 have no model bin in the kit, and the
+simulator reports "could not find a valid modelname". Every PMOS is 0.42 um or
+wider.
+
+3 Reference front end and phase detector
+========================================
+
+3.1 Threshold comparator too weak at slow_cold
+----------------------------------------------
+
+The plan compares the buffered t32 with a divider at vdd/2. That input device
+has 0.8 to 0.9 V of gate drive, about 6 uA/um at slow_cold against 43 uA/um at
+tt, and the aperture was +60 to +140 ps at tt. Sampling switches on the inputs
+were tried, and their kickback pulled the held nodes down by 0.2 V and stalled
+the latch. Fix: the StrongARM races data against its own clock (inn is tied to
+clk), so both inputs swing rail to rail and the decision flips where data and
+clock rise together. The aperture is -1.7 to -3.2 ps over the four corners
+(pd_aperture), and the divider is gone.
+
+3.2 Gate delay of the clock input
+---------------------------------
+
+The clock NAND was 19 ps slower than the data NAND because it also drives the
+tail and precharge gates. Fix: inp carries a copy of those gates, so both
+NANDs drive equal loads.
+
+3.3 Slow resolution
+-------------------
+
+A NAND SR latch with an output inverter took three gates to set and resolved
+in about 330 ps at slow_cold. Fix: the latch drives pd_fast directly, the side
+nodes are not precharged, and a weak keeper holds the state through the
+precharge. Resolution is 296 ps at slow and 287 ps at slow_cold.
+
+3.4 Launch offset over corners
+------------------------------
+
+The plan delays the launch branch by the detector aperture plus half an LSB.
+A kit inverter pair fed by the select gave 62 to 65 ps, and a skewed pair
+27 ps at tt but 17 to 44 ps over the corners, because unstarved inverters do
+not track the calibrated cells. The measured aperture is near zero and half an
+LSB is now 5 to 20 ps (section 1.5), so the offset is not needed. Fix: the
+detector clock branch holds its own copy of the launch delay, and the two
+branches differ by the 32 cells alone.
+
+3.5 Table and step faults
+-------------------------
+
+- With ``numdgt=9`` ngspice printed steps below 1e-17 s after a source
+  breakpoint as equal times, and the table reader refused them. Every deck
+  writes with ``numdgt=12``.
+- Sweep edges within rounding of a clock breakpoint stalled the step
+  ("timestep too small"). The aperture sweep keeps its offsets off whole
+  picoseconds.
+
+4 Whole circuit
+===============
+
+4.1 Step limit of the whole-circuit runs
+-----------------------------------------
+
+A first whole-circuit run limited the step to 2 ps and had not finished 286
+ns after 22 minutes. With a 50 ps limit, trim runs of the steps bench read the
+3.2 ns span 116 ps long at one code and 80 ps long at another, against a run
+at 5 ps, and the search saw a span that did not fall with the code. A 10 ps
+limit reads it 7 ps long, so top keeps 10 ps and the trim runs keep 10 ps.
+The path run of steps at a 20 ps limit and default tolerances moved single
+coarse steps by up to 15 ps at fast and 19 ps at slow_cold; with trtol of 1
+they lie within 1.5 ps of a 5 ps run (8 taps at fast). The cost is run time
+(design review R8).
+
+4.2 Changes while an output edge is in flight
+---------------------------------------------
+
+The first schedule of the steps bench stepped the supply and cleared the fine
+code 6 ns after a trigger, as it changes the coarse code. At slow and
+slow_cold the top-code delay is 6.9 and 7.0 ns, so the edge was still in the
+fine line, and the step to tap 31 read 156 and 182 ps. Fix: a supply or fine
+change waits 9 ns after the last trigger. A coarse change still comes 4 ns
+after trig falls, because by then the mux output has passed its rising edge
+on and every tap is low.
+
+4.3 Stalled step at a source breakpoint
+---------------------------------------
+
+One path run stopped with "timestep too small" at a trig breakpoint, 187 ns
+into the run at tt. The same deck at another code passed 190 ns from a fresh
+start with the same limit, with a 19.7 ps limit and with Gear integration. The steps bench retries
+once with a 19.3 ps limit after that message alone, and fails on a second.
+
+4.4 Wire loads counted twice
+----------------------------
+
+The core added 2 fF on the mux output and on the fine line output, which
+coarse_mux and fine_line already load with their own wire estimates. The
+core's two capacitors were removed.

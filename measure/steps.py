@@ -1,0 +1,296 @@
+# ---------------------------------------------------------------------------
+# steps.py    trim search and delay-path steps bench
+# ---------------------------------------------------------------------------
+"""Command bench: trims the DAC code on the transistor circuit to the 3.2 ns
+span, then runs the delay path at that code, in one ngspice session.
+
+The path run triggers once at tap 31 with all 32 fine units biased, clears
+the fine code, steps the coarse code through taps 0 to 31 with one trigger a
+tap, applies a 50 mV supply step at tap 31, and finally changes the code from
+0 to 31 at the earliest time that the datasheet allows after a trigger falls.
+"""
+
+import os
+import subprocess
+
+import numpy as np
+
+from measure import waves
+
+# ---------------------------------------------------------------------------
+# Schedule
+# ---------------------------------------------------------------------------
+
+TARGET_SPAN  = 3.2e-9
+EDGE         = 30e-12
+TRIG_WIDTH   = 2e-9
+TRIG_RATE    = 10e-9
+CODE_AFTER   = 4e-9         # coarse may change this long after trig falls
+SUPPLY_STEP  = 0.05
+OUTPUT_CLEAR = 9e-9         # trig_out has left the line, top code, slow_cold
+
+
+def after_trigger(trigger):
+    """Earliest code change after a trigger."""
+    return trigger + TRIG_WIDTH + CODE_AFTER
+
+
+FINE_TRIG    = 5e-9
+FINE_CHANGE  = FINE_TRIG + OUTPUT_CLEAR
+TAP_TRIGS    = [FINE_CHANGE + 4e-9 + TRIG_RATE * tap for tap in range(32)]
+STEP_DOWN    = TAP_TRIGS[-1] + OUTPUT_CLEAR
+SUPPLY_TRIG  = STEP_DOWN + 4e-9
+STEP_UP      = SUPPLY_TRIG + OUTPUT_CLEAR
+TO_TAP0      = STEP_UP
+EDGE_TRIG    = TO_TAP0 + 4e-9
+TO_TAP31     = after_trigger(EDGE_TRIG)
+STOP         = EDGE_TRIG + TRIG_RATE + 1e-9
+TRIM_STOP    = 13e-9
+
+ALL_TRIGS    = [FINE_TRIG] + TAP_TRIGS + [SUPPLY_TRIG, EDGE_TRIG]
+LEVELS       = ["coarse_line", "coarse_mux", "phase_detector", "alchron_core"]
+DONE         = "@@steps-done@@"
+
+# Keep the step limits and the tight truncation test of the path run. Against
+# a 5 ps run, a 10 ps limit moves the 3.2 ns span by 7 ps; a 20 ps limit at
+# default tolerances moves single coarse steps by up to 15 ps, and with trtol
+# of 1 by 1.5 ps.
+TRIM_STEP    = 10e-12
+PATH_STEP    = 20e-12
+RETRY_STEP   = 19.3e-12
+PATH_OPTIONS = "option trtol=1"
+
+
+def coarse_schedule():
+    """(time, code) pairs: 31, then tap k for trigger k, then 0 and 31."""
+    changes = [(0.0, 31), (FINE_CHANGE, 0)]
+    for tap in range(1, 32):
+        changes.append((after_trigger(TAP_TRIGS[tap - 1]), tap))
+    changes += [(TO_TAP0, 0), (TO_TAP31, 31)]
+    return changes
+
+
+# ---------------------------------------------------------------------------
+# Deck
+# ---------------------------------------------------------------------------
+
+def pwl(points, vdd):
+    """PWL text for (time, share of vdd) steps with EDGE transitions."""
+    text = [f"0 {points[0][1] * vdd:.5g}"]
+    for moment, level in points[1:]:
+        previous = text[-1].split()[1]
+        text += [f"{moment:.6e} {previous}", f"{moment + EDGE:.6e} {level * vdd:.5g}"]
+    return "pwl(" + " ".join(text) + ")"
+
+
+def deck(root, vdd):
+    """The core with bench drivers; DAC bits are DC sources set per run."""
+    trig = [(0.0, 1)]
+    for moment in ALL_TRIGS:
+        trig += [(moment, 0), (moment + TRIG_WIDTH, 1)]
+    supply = pwl([(0.0, 1), (STEP_DOWN, 1 - SUPPLY_STEP / vdd), (STEP_UP, 1)], vdd)
+    lines = [
+        "* delay path with trim",
+        ".include " + os.environ["SIGNOFF_HEADER"],
+        ".include " + os.environ["SIGNOFF_NETLIST"],
+    ]
+    lines += [f".include {root}/cells/{level}.spice" for level in LEVELS]
+    lines += [
+        f".include {root}/benches/bench_inverter.spice",
+        f"vdd vdd 0 {supply}",
+        f"vbench vbench 0 {vdd}",
+        "iiref vdd iref 40u",
+        "riref vdd iref 1meg",
+        f"vtrig trig_source 0 {pwl(trig, vdd)}",
+        "xtrig trig_source trig vbench 0 bench_inverter",
+        f"vfine fine_source 0 {pwl([(0.0, 1), (FINE_CHANGE, 0)], vdd)}",
+        "rfine fine_source fine 1k",
+    ]
+    for bit in range(6):
+        lines.append(f"vdac{bit} dac{bit}_source 0 dc 0")
+        lines.append(f"xdac{bit} dac{bit}_source d{bit} vbench 0 bench_inverter")
+    changes = coarse_schedule()
+    for bit in range(5):
+        points = [(moment, 1 - ((code >> bit) & 1)) for moment, code in changes]
+        lines.append(f"vcode{bit} code{bit}_source 0 {pwl(points, vdd)}")
+        lines.append(f"xcode{bit} code{bit}_source c{bit} vbench 0 bench_inverter")
+    fine = " ".join(["fine"] * 32)
+    lines += [
+        "xcore 0 trig iref d5 d4 d3 d2 d1 d0 0 0 vdd",
+        "+ c4 c3 c2 c1 c0",
+        f"+ {fine}",
+        "+ pd_fast trig_out vdd 0",
+        "+ alchron_core",
+        "cload trig_out 0 30f",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def dac_commands(code, vdd):
+    """Set the DAC bit drivers; each drives an inverter, so the bit is inverted."""
+    return [f"alter vdac{bit} dc = {0.0 if (code >> bit) & 1 else vdd}" for bit in range(6)]
+
+
+# ---------------------------------------------------------------------------
+# Simulation
+# ---------------------------------------------------------------------------
+
+class Session:
+    """One ngspice process in pipe mode, fed commands in batches."""
+
+    def __init__(self, folder, deck_name):
+        self.log = open(os.path.join(folder, "steps.log"), "w")
+        self.process = subprocess.Popen(
+            ["ngspice", "-p"], cwd=folder, text=True, bufsize=1,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.run(["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                  f"source {deck_name}", "option numdgt=12"])
+
+    def run(self, commands):
+        """Send commands; fail on an error line or an early exit."""
+        self.process.stdin.write("\n".join(commands) + f"\necho {DONE}\n")
+        self.process.stdin.flush()
+        failures = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == DONE:
+                break
+            if (line.lstrip().lower().startswith(("error", "fatal")) or "aborted" in line
+                    or "too small" in line):
+                failures.append(line.strip())
+        else:
+            raise waves.MeasureError("ngspice ended early; see steps.log")
+        if failures:
+            raise waves.MeasureError("ngspice: " + "; ".join(failures[:3]))
+
+    def close(self):
+        self.process.stdin.write("quit\n")
+        self.process.stdin.flush()
+        self.process.wait(timeout=60)
+        self.log.close()
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+def span(table, vdd):
+    """t0 rise to t32 rise of the first trigger."""
+    time = table["time"]
+    t0 = waves.crossings(time, table["v(xcore.xline.t0)"], vdd / 2, "rise")
+    t32 = waves.crossings(time, table["v(xcore.xline.t32)"], vdd / 2, "rise")
+    start = waves.first_after(t0, 0.0, "t0 rise")
+    return waves.first_after(t32, start, "t32 rise") - start
+
+
+def trim(span_of_code):
+    """Code whose span lies nearest the target; span falls as code rises.
+
+    A binary search finds the largest code whose span is at or above the
+    target, then the nearer of it and the next code is taken.
+    """
+    spans = {}
+
+    def measured(code):
+        if code not in spans:
+            spans[code] = span_of_code(code)
+        return spans[code]
+
+    code = 0
+    for bit in (32, 16, 8, 4, 2, 1):
+        if measured(code | bit) >= TARGET_SPAN:
+            code |= bit
+    candidates = [candidate for candidate in (code, code + 1) if candidate <= 63]
+    best = min(candidates, key=lambda candidate: abs(measured(candidate) - TARGET_SPAN))
+    return best, spans
+
+
+def delays(table, vdd):
+    """trig rise to the first trig_out rise in each trigger slot, and the rise count."""
+    time = table["time"]
+    rises = waves.crossings(time, table["v(trig)"], vdd / 2, "rise")
+    outputs = waves.crossings(time, table["v(trig_out)"], vdd / 2, "rise")
+    if rises.size != len(ALL_TRIGS):
+        raise waves.MeasureError(f"{rises.size} trigger edges, expected {len(ALL_TRIGS)}")
+    slots = np.append(rises, time[-1])
+    result, counts = [], []
+    for start, stop in zip(slots[:-1], slots[1:]):
+        inside = outputs[(outputs >= start) & (outputs < stop)]
+        if inside.size == 0:
+            raise waves.MeasureError(f"no trig_out rise after the trigger at {start * 1e9:.2f} ns")
+        result.append(inside[0] - start)
+        counts.append(inside.size)
+    return np.array(result), np.array(counts)
+
+
+def path_figures(table, vdd):
+    delay, counts = delays(table, vdd)
+    fine_delay, taps = delay[0], delay[1:33]
+    supply_delay = delay[33]
+    steps = np.diff(taps)
+    fine_range = taps[31] - fine_delay
+    return {
+        "coarse_step_min_ps":   steps.min() * 1e12,
+        "coarse_step_max_ps":   steps.max() * 1e12,
+        "coarse_step_first_ps": steps[0] * 1e12,
+        "top_delay_ns":         taps[31] * 1e9,
+        "fine_range_ps":        fine_range * 1e12,
+        "fine_cover_ratio":     fine_range / steps.max(),
+        "supply_push_ps":       abs(supply_delay - taps[31]) * 1e12,
+        "extra_edges":          int(np.sum(counts - 1)),
+    }
+
+
+def path_run(session):
+    """The long run; one retry with another step limit after a stalled step.
+
+    ngspice can stall with "timestep too small" where a step limit meets a
+    source breakpoint to within rounding; a limit off that grid passes.
+    """
+    for step in (PATH_STEP, RETRY_STEP):
+        try:
+            session.run([f"tran {PATH_STEP:.3e} {STOP:.6e} 0 {step:.3e}",
+                         "wrdata path.txt v(trig) v(trig_out)"])
+            return
+        except waves.MeasureError as error:
+            if step == RETRY_STEP or "too small" not in str(error).lower():
+                raise
+            session.run(["destroy all"])
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    supply = os.environ.get("SIGNOFF_VDD")
+    if not folder or not supply or "SIGNOFF_HEADER" not in os.environ:
+        raise waves.MeasureError("SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_HEADER must be set")
+    vdd = float(supply)
+    with open(os.path.join(folder, "steps.sp"), "w") as handle:
+        handle.write(deck(os.getcwd(), vdd))
+
+    session = Session(folder, "steps.sp")
+    session.run(["save v(trig) v(trig_out) v(xcore.xline.t0) v(xcore.xline.t32)"])
+
+    def span_of_code(code):
+        name = f"trim_{code}.txt"
+        session.run(dac_commands(code, vdd)
+                    + [f"tran {TRIM_STEP:.3e} {TRIM_STOP:.6e}",
+                       f"wrdata {name} v(xcore.xline.t0) v(xcore.xline.t32)", "destroy all"])
+        table = waves.read_table(os.path.join(folder, name),
+                                 ["v(xcore.xline.t0)", "v(xcore.xline.t32)"])
+        return span(table, vdd)
+
+    code, spans = trim(span_of_code)
+    session.run(dac_commands(code, vdd) + [PATH_OPTIONS])
+    path_run(session)
+    session.close()
+    table = waves.read_table(os.path.join(folder, "path.txt"), ["v(trig)", "v(trig_out)"])
+
+    waves.emit("trim_code", code)
+    waves.emit("trim_span_ns", spans[code] * 1e9)
+    for name, value in path_figures(table, vdd).items():
+        waves.emit(name, value)
+
+
+if __name__ == "__main__":
+    waves.run(main)

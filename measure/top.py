@@ -1,0 +1,104 @@
+# ---------------------------------------------------------------------------
+# top.py    whole-circuit calibration and trigger figures
+# ---------------------------------------------------------------------------
+"""Figures of the whole-circuit bench, read from top.txt in the run folder."""
+
+import os
+
+import numpy as np
+
+from measure import waves
+
+TRIGGERS    = 10
+CODE_BITS   = ["v(d5)", "v(d4)", "v(d3)", "v(d2)", "v(d1)", "v(d0)"]
+NEEDED      = ["v(rst_n)", "v(cal_done)", "v(cal_fail)", "v(trig)", "v(trig_out)",
+               "v(xcore.xline.t0)", "v(xcore.xline.t32)", "i(vdd)"] + CODE_BITS
+AFTER_DONE  = 1e-9      # bits settle this long after cal_done
+
+
+def calibration(table, vdd):
+    """Reset release, cal_done rise, final code and cal_fail."""
+    time = table["time"]
+    half = vdd / 2
+    release = waves.first_after(waves.crossings(time, table["v(rst_n)"], half, "rise"),
+                                0.0, "reset release")
+    done = waves.first_after(waves.crossings(time, table["v(cal_done)"], half, "rise"),
+                             release, "cal_done rise")
+    moment = done + AFTER_DONE
+    code = 0
+    for name in CODE_BITS:
+        code = 2 * code + int(np.interp(moment, time, table[name]) > half)
+    failed = int(np.interp(moment, time, table["v(cal_fail)"]) > half)
+    return release, done, code, failed
+
+
+def triggers(table, vdd):
+    """Rising trigger edges, which must number TRIGGERS."""
+    rises = waves.crossings(table["time"], table["v(trig)"], vdd / 2, "rise")
+    if rises.size != TRIGGERS:
+        raise waves.MeasureError(f"{rises.size} trigger edges, expected {TRIGGERS}")
+    return rises
+
+
+def spans(table, vdd, rises):
+    """t0 rise to t32 rise for every trigger."""
+    time = table["time"]
+    t0 = waves.crossings(time, table["v(xcore.xline.t0)"], vdd / 2, "rise")
+    t32 = waves.crossings(time, table["v(xcore.xline.t32)"], vdd / 2, "rise")
+    result = []
+    for rise in rises:
+        start = waves.first_after(t0, rise, "t0 rise")
+        result.append(waves.first_after(t32, start, "t32 rise") - start)
+    return np.array(result)
+
+
+def output_edges(table, vdd, rises):
+    """trig_out rises before the first trigger, and triggers without one rise."""
+    edges = waves.crossings(table["time"], table["v(trig_out)"], vdd / 2, "rise")
+    early = int(np.sum(edges < rises[0]))
+    slots = np.append(rises, np.inf)
+    missed = 0
+    for start, stop in zip(slots[:-1], slots[1:]):
+        if np.sum((edges >= start) & (edges < stop)) != 1:
+            missed += 1
+    return early, missed
+
+
+def power(table, vdd, rises):
+    """Average supply power over the trigger window, in watts."""
+    period = rises[1] - rises[0]
+    start, stop = rises[0], rises[0] + TRIGGERS * period
+    return -vdd * waves.average(table["time"], table["i(vdd)"], start, stop)
+
+
+def measure(folder, vdd):
+    table = waves.read_table(os.path.join(folder, "top.txt"), NEEDED)
+    release, done, code, failed = calibration(table, vdd)
+    rises = triggers(table, vdd)
+    if rises[0] < done:
+        raise waves.MeasureError("first trigger before cal_done")
+    span = spans(table, vdd, rises)
+    early, missed = output_edges(table, vdd, rises)
+    return {
+        "span_ns":         span.mean() * 1e9,
+        "span_spread_ps":  (span.max() - span.min()) * 1e12,
+        "cal_time_ns":     (done - release) * 1e9,
+        "final_code":      code,
+        "cal_fail":        failed,
+        "power_mw":        power(table, vdd, rises) * 1e3,
+        "false_edges":     early,
+        "missed_triggers": missed,
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    supply = os.environ.get("SIGNOFF_VDD")
+    if not folder or not supply:
+        raise waves.MeasureError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
+    for name, value in measure(folder, float(supply)).items():
+        waves.emit(name, value)
+
+
+if __name__ == "__main__":
+    waves.run(main)

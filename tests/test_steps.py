@@ -1,0 +1,178 @@
+# ---------------------------------------------------------------------------
+# test_steps.py    trim search and delay-path figures
+# ---------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from measure import steps, waves
+from tests import synthetic
+
+VDD  = 1.8
+EDGE = 20e-12
+
+
+def line(time, edges):
+    return synthetic.pulses(time, edges, VDD, EDGE)
+
+
+def path_table(delays, extra=()):
+    time = np.arange(0.0, steps.STOP, 5e-12)
+    trig, out = [], []
+    for moment, delay in zip(steps.ALL_TRIGS, delays):
+        trig += [(moment, True), (moment + steps.TRIG_WIDTH, False)]
+        out += [(moment + delay, True), (moment + delay + 1e-9, False)]
+    for moment in extra:
+        out += [(moment, True), (moment + 0.5e-9, False)]
+    return {"time": time, "v(trig)": line(time, trig), "v(trig_out)": line(time, out)}
+
+
+def nominal(step=100e-12, fine=40e-12, push=10e-12):
+    taps = [1.9e-9 + step * tap for tap in range(32)]
+    return [taps[31] - fine] + taps + [taps[31] + push, taps[0]]
+
+
+# ---------------------------------------------------------------------------
+# Trim search
+# ---------------------------------------------------------------------------
+
+def test_trim_finds_the_nearest_code():
+    code, spans = steps.trim(lambda code: 3.2e-9 * 68 / (32 + code))
+    assert code == 36
+    assert len(spans) <= 7
+    code, _ = steps.trim(lambda code: 3.2e-9 * 68.4 / (32 + code))
+    assert code == 36
+    code, _ = steps.trim(lambda code: 3.2e-9 * 68.6 / (32 + code))
+    assert code == 37
+
+
+def test_trim_at_the_ends_of_the_range():
+    assert steps.trim(lambda code: 1e-9)[0] == 0
+    assert steps.trim(lambda code: 9e-9)[0] == 63
+
+
+# ---------------------------------------------------------------------------
+# Delay path
+# ---------------------------------------------------------------------------
+
+def test_known_answer():
+    figures = steps.path_figures(path_table(nominal()), VDD)
+    assert figures["coarse_step_min_ps"] == pytest.approx(100, abs=0.5)
+    assert figures["coarse_step_max_ps"] == pytest.approx(100, abs=0.5)
+    assert figures["fine_range_ps"] == pytest.approx(40, abs=0.5)
+    assert figures["fine_cover_ratio"] == pytest.approx(0.4, abs=0.01)
+    assert figures["supply_push_ps"] == pytest.approx(10, abs=0.5)
+    assert figures["top_delay_ns"] == pytest.approx(5.0, abs=0.001)
+    assert figures["extra_edges"] == 0
+
+
+def test_worst_steps_in_both_orders():
+    for wide, narrow in ((3, 20), (20, 3)):
+        delays = nominal()
+        for tap in range(wide, 32):
+            delays[1 + tap] += 30e-12
+        for tap in range(narrow, 32):
+            delays[1 + tap] -= 25e-12
+        figures = steps.path_figures(path_table(delays), VDD)
+        assert figures["coarse_step_max_ps"] == pytest.approx(130, abs=0.5)
+        assert figures["coarse_step_min_ps"] == pytest.approx(75, abs=0.5)
+
+
+def test_fine_sign_and_supply_both_ways():
+    figures = steps.path_figures(path_table(nominal(fine=-30e-12, push=-12e-12)), VDD)
+    assert figures["fine_range_ps"] == pytest.approx(-30, abs=0.5)
+    assert figures["fine_cover_ratio"] < 0
+    assert figures["supply_push_ps"] == pytest.approx(12, abs=0.5)
+
+
+def test_second_output_pulse_is_counted():
+    table = path_table(nominal(), extra=[steps.TO_TAP31 + 1e-9])
+    assert steps.path_figures(table, VDD)["extra_edges"] == 1
+
+
+def test_missing_output_or_trigger_fails():
+    table = path_table(nominal())
+    table["v(trig_out)"] = np.zeros_like(table["time"])
+    with pytest.raises(waves.MeasureError):
+        steps.path_figures(table, VDD)
+    table = path_table(nominal())
+    table["v(trig)"][table["time"] > steps.TAP_TRIGS[3]] = 0.0
+    with pytest.raises(waves.MeasureError):
+        steps.path_figures(table, VDD)
+
+
+# ---------------------------------------------------------------------------
+# Schedule
+# ---------------------------------------------------------------------------
+
+def test_codes_change_only_between_triggers():
+    for moment, _ in steps.coarse_schedule()[1:]:
+        previous = max(t for t in steps.ALL_TRIGS if t < moment)
+        following = min((t for t in steps.ALL_TRIGS if t > moment), default=steps.STOP)
+        assert moment - previous - steps.TRIG_WIDTH >= steps.CODE_AFTER - 1e-15
+        assert following - moment >= steps.CODE_AFTER - 1e-15
+    # supply and fine changes wait until the last output has left the line
+    assert steps.FINE_CHANGE - steps.FINE_TRIG >= steps.OUTPUT_CLEAR - 1e-15
+    assert steps.STEP_DOWN - steps.TAP_TRIGS[-1] >= steps.OUTPUT_CLEAR - 1e-15
+    assert steps.STEP_UP - steps.SUPPLY_TRIG >= steps.OUTPUT_CLEAR - 1e-15
+    # the fine code falls to 0 once, after its only biased trigger
+    assert steps.FINE_CHANGE >= steps.after_trigger(steps.FINE_TRIG)
+    assert all(t > steps.FINE_CHANGE for t in steps.ALL_TRIGS[1:])
+
+
+def test_span_of_one_trigger():
+    time = np.arange(0.0, 10e-9, 5e-12)
+    table = {"time": time,
+             "v(xcore.xline.t0)": line(time, [(1e-9, True)]),
+             "v(xcore.xline.t32)": line(time, [(4.3e-9, True)])}
+    assert steps.span(table, VDD) == pytest.approx(3.3e-9, abs=1e-12)
+    table["v(xcore.xline.t32)"] = np.zeros_like(time)
+    with pytest.raises(waves.MeasureError):
+        steps.span(table, VDD)
+
+
+# ---------------------------------------------------------------------------
+# Drivers and session
+# ---------------------------------------------------------------------------
+
+def test_dac_drivers_are_inverted_and_in_bit_order():
+    commands = steps.dac_commands(0b000101, VDD)
+    assert commands[0] == "alter vdac0 dc = 0.0"
+    assert commands[1] == f"alter vdac1 dc = {VDD}"
+    assert commands[2] == "alter vdac2 dc = 0.0"
+    assert commands[5] == f"alter vdac5 dc = {VDD}"
+
+
+def test_session_fails_on_an_ngspice_error(tmp_path):
+    (tmp_path / "bad.sp").write_text("bad deck\nv1 a 0 dc 1\nr1 a 0 1k\n.end\n")
+    session = steps.Session(str(tmp_path), "bad.sp")
+    session.run(["op"])
+    with pytest.raises(waves.MeasureError):
+        session.run(["alter nodevice dc = 1", "tran 1p 1n 0 nonsense"])
+    session.close()
+
+
+class FakeSession:
+    """Fails its first long runs with the given messages."""
+
+    def __init__(self, failures):
+        self.failures = list(failures)
+        self.commands = []
+
+    def run(self, commands):
+        self.commands.append(commands)
+        if commands[0].startswith("tran") and self.failures:
+            raise waves.MeasureError(self.failures.pop(0))
+
+
+def test_path_run_retries_a_stalled_step_once():
+    session = FakeSession(["ngspice: doAnalyses: TRAN: Timestep too small"])
+    steps.path_run(session)
+    runs = [c[0] for c in session.commands if c[0].startswith("tran")]
+    assert len(runs) == 2 and runs[0] != runs[1]
+
+
+def test_path_run_fails_on_other_errors_and_a_second_stall():
+    with pytest.raises(waves.MeasureError):
+        steps.path_run(FakeSession(["ngspice: Error: singular matrix"]))
+    with pytest.raises(waves.MeasureError):
+        steps.path_run(FakeSession(["timestep too small", "timestep too small"]))

@@ -1,0 +1,110 @@
+# ---------------------------------------------------------------------------
+# test_top.py    whole-circuit figures on synthetic waveforms
+# ---------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from measure import top, waves
+from tests import synthetic
+
+VDD   = 1.8
+STEP  = 10e-12
+END   = 265e-9
+EDGE  = 20e-12
+TRIGS = [160e-9 + 10e-9 * k for k in range(10)]
+
+
+def pulses(time, edges):
+    return synthetic.pulses(time, edges, VDD, EDGE)
+
+
+def bench(span=(3.1e-9, 3.3e-9), code=36, fail=0, out_edges=None, current=-1e-3,
+          done=150e-9):
+    time = np.arange(0.0, END, STEP)
+    table = {"time": time}
+    table["v(rst_n)"] = pulses(time, [(10e-9, True)])
+    table["v(cal_done)"] = pulses(time, [(done, True)])
+    table["v(cal_fail)"] = pulses(time, [(done, True)] if fail else [])
+    for index, name in enumerate(top.CODE_BITS):
+        bit = (code >> (5 - index)) & 1
+        table[name] = pulses(time, [(done - 5e-9, True)] if bit else [])
+    trig = [(t, True) for t in TRIGS] + [(t + 2e-9, False) for t in TRIGS]
+    table["v(trig)"] = pulses(time, trig)
+    t0 = [(t + 0.2e-9, True) for t in TRIGS] + [(t + 2.2e-9, False) for t in TRIGS]
+    table["v(xcore.xline.t0)"] = pulses(time, t0)
+    t32 = []
+    for index, t in enumerate(TRIGS):
+        width = span[index % len(span)]
+        t32 += [(t + 0.2e-9 + width, True), (t + 2.2e-9 + width, False)]
+    table["v(xcore.xline.t32)"] = pulses(time, t32)
+    if out_edges is None:
+        out_edges = [t + 5e-9 for t in TRIGS]
+    table["v(trig_out)"] = pulses(time, [(t, True) for t in out_edges]
+                                  + [(t + 1e-9, False) for t in out_edges])
+    table["i(vdd)"] = np.full_like(time, current)
+    return table
+
+
+def write(path, table):
+    names = list(table)
+    columns = np.column_stack([table[name] for name in names])
+    np.savetxt(path / "top.txt", columns, fmt="%.9e", header=" ".join(names), comments="")
+    return str(path)
+
+
+def test_known_answer(tmp_path):
+    figures = top.measure(write(tmp_path, bench()), VDD)
+    assert figures["span_ns"] == pytest.approx(3.2, abs=1e-3)
+    assert figures["span_spread_ps"] == pytest.approx(200, abs=1)
+    assert figures["cal_time_ns"] == pytest.approx(140, abs=0.05)
+    assert figures["final_code"] == 36
+    assert figures["cal_fail"] == 0
+    assert figures["power_mw"] == pytest.approx(1.8, rel=1e-3)
+    assert figures["false_edges"] == 0
+    assert figures["missed_triggers"] == 0
+
+
+def test_code_bits_in_order(tmp_path):
+    assert top.measure(write(tmp_path, bench(code=0b000011, fail=0)), VDD)["final_code"] == 3
+    figures = top.measure(write(tmp_path, bench(code=0b110000, fail=1)), VDD)
+    assert figures["final_code"] == 48
+    assert figures["cal_fail"] == 1
+
+
+def test_span_order_does_not_matter(tmp_path):
+    first = top.measure(write(tmp_path, bench(span=(3.0e-9, 3.4e-9))), VDD)
+    second = top.measure(write(tmp_path, bench(span=(3.4e-9, 3.0e-9))), VDD)
+    assert first["span_ns"] == pytest.approx(second["span_ns"])
+    assert first["span_spread_ps"] == pytest.approx(400, abs=1)
+    assert second["span_spread_ps"] == pytest.approx(400, abs=1)
+
+
+def test_supply_current_sign(tmp_path):
+    figures = top.measure(write(tmp_path, bench(current=-0.5e-3)), VDD)
+    assert figures["power_mw"] == pytest.approx(0.9, rel=1e-3)
+
+
+def test_false_and_missed_edges(tmp_path):
+    edges = [100e-9, 150e-9] + [t + 5e-9 for t in TRIGS[:-1]]
+    figures = top.measure(write(tmp_path, bench(out_edges=edges)), VDD)
+    assert figures["false_edges"] == 2
+    assert figures["missed_triggers"] == 1
+
+
+def test_missing_or_garbled_input_fails(tmp_path):
+    with pytest.raises(waves.MeasureError):
+        top.measure(str(tmp_path), VDD)
+    table = bench()
+    del table["v(trig_out)"]
+    with pytest.raises(waves.MeasureError):
+        top.measure(write(tmp_path, table), VDD)
+    (tmp_path / "top.txt").write_text("time v(rst_n)\n0 0\nbad row here\n")
+    with pytest.raises(waves.MeasureError):
+        top.measure(str(tmp_path), VDD)
+
+
+def test_no_calibration_fails(tmp_path):
+    table = bench()
+    table["v(cal_done)"] = np.zeros_like(table["time"])
+    with pytest.raises(waves.MeasureError):
+        top.measure(write(tmp_path, table), VDD)
