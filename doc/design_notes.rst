@@ -209,15 +209,18 @@ slow_cold the top-code delay is 6.9 and 7.0 ns, so the edge was still in the
 fine line, and the step to tap 31 read 156 and 182 ps. Fix: a supply or fine
 change waits 9 ns after the last trigger. A coarse change still comes 4 ns
 after trig falls, because by then the mux output has passed its rising edge
-on and every tap is low.
+on and every tap is low. With the new schedule the CI run of 2026-12-20
+(schematic) reads the largest step as 104.1 ps at slow and 111.9 ps at
+slow_cold.
 
 4.3 Stalled step at a source breakpoint
 ---------------------------------------
 
 One path run stopped with "timestep too small" at a trig breakpoint, 187 ns
 into the run at tt. The same deck at another code passed 190 ns from a fresh
-start with the same limit, with a 19.7 ps limit and with Gear integration. The steps bench retries
-once with a 19.3 ps limit after that message alone, and fails on a second.
+start with the same limit, with a 19.7 ps limit and with Gear integration.
+The steps bench retries once with a 19.3 ps limit after that message alone,
+and fails on a second.
 
 4.4 Wire loads counted twice
 ----------------------------

@@ -1,16 +1,13 @@
 # ---------------------------------------------------------------------------
 # test_coarse_cell.py    coarse cell delay against starve current
 # ---------------------------------------------------------------------------
-import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
 from measure import coarse_cell, waves
+from tests import synthetic
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VDD = 1.8
 RAMP = 40e-12
 FLOOR = 60e-12            # current-free part of the synthetic cell
@@ -84,7 +81,4 @@ def test_missing_node_fails():
 
 
 def test_missing_table_fails(tmp_path):
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, "-m", "measure.coarse_cell"], env=environment,
-                            cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode != 0
+    assert synthetic.run_measure("coarse_cell", tmp_path).returncode != 0

@@ -1,16 +1,13 @@
 # ---------------------------------------------------------------------------
 # test_coarse_dnl.py    starve DAC current and DNL at every code
 # ---------------------------------------------------------------------------
-import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
 from measure import coarse_dnl, waves
+from tests import synthetic
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VDD = 1.8
 START = 20e-9
 DWELL = 20e-9
@@ -73,7 +70,4 @@ def test_unsettled_current_fails():
 
 
 def test_missing_table_fails(tmp_path):
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, "-m", "measure.coarse_dnl"], env=environment,
-                            cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode != 0
+    assert synthetic.run_measure("coarse_dnl", tmp_path).returncode != 0

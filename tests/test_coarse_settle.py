@@ -1,16 +1,13 @@
 # ---------------------------------------------------------------------------
 # test_coarse_settle.py    starve bias settling after a code step
 # ---------------------------------------------------------------------------
-import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
 from measure import coarse_settle, waves
+from tests import synthetic
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VDD = 1.8
 STEP = 5e-9
 SLOPE = 45e-9
@@ -83,7 +80,4 @@ def test_missing_step_fails():
 
 
 def test_missing_table_fails(tmp_path):
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, "-m", "measure.coarse_settle"], env=environment,
-                            cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode != 0
+    assert synthetic.run_measure("coarse_settle", tmp_path).returncode != 0

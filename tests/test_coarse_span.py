@@ -2,15 +2,13 @@
 # test_coarse_span.py    coarse line span, cell steps and supply charge
 # ---------------------------------------------------------------------------
 import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
 from measure import coarse_span, waves
+from tests import synthetic
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VDD = 1.8
 RAMP = 40e-12
 
@@ -112,9 +110,7 @@ def test_stuck_tap_fails():
 
 
 def run_module(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, "-m", "measure.coarse_span"], env=environment,
-                          cwd=ROOT, capture_output=True, text=True)
+    return synthetic.run_measure("coarse_span", folder)
 
 
 def test_missing_table_fails(tmp_path):

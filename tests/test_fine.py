@@ -1,14 +1,12 @@
 # ---------------------------------------------------------------------------
 # test_fine.py    fine step, mismatch step and recovery figures
 # ---------------------------------------------------------------------------
-import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
 from measure import fine, waves
+from tests import synthetic
 
 VDD = 1.8
 EDGE = 20e-12
@@ -188,10 +186,7 @@ def test_recovery_without_range_fails():
 # ---------------------------------------------------------------------------
 
 def run_module(folder, bench):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, "-m", "measure.fine", bench], env=environment,
-                          capture_output=True, text=True,
-                          cwd=os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+    return synthetic.run_measure("fine", folder, bench)
 
 
 def test_mismatch_bench_prints_step(tmp_path):

@@ -1,14 +1,12 @@
 # ---------------------------------------------------------------------------
 # test_mux.py    coarse mux delay and skew figures
 # ---------------------------------------------------------------------------
-import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
 from measure import mux, waves
+from tests import synthetic
 
 VDD = 1.8
 EDGE = 20e-12
@@ -112,10 +110,7 @@ def test_missing_out_edge_fails(tmp_path):
 # ---------------------------------------------------------------------------
 
 def run_module(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, "-m", "measure.mux"], env=environment,
-                          capture_output=True, text=True,
-                          cwd=os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+    return synthetic.run_measure("mux", folder)
 
 
 def test_bench_prints_skew(tmp_path):

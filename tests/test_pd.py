@@ -1,13 +1,12 @@
 # ---------------------------------------------------------------------------
 # test_pd.py    phase detector and front-end figures on synthetic waves
 # ---------------------------------------------------------------------------
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
 from measure import pd, waves
+from tests import synthetic
 
 VDD    = 1.8
 STEP   = 2e-12
@@ -193,7 +192,5 @@ def test_front_skew_missing_column_fails(tmp_path):
 
 
 def test_command_fails_without_a_run(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "measure.pd", "skew"],
-                            env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"},
-                            capture_output=True, text=True)
+    result = synthetic.run_measure("pd", tmp_path, "skew", SIGNOFF_VDD="1.8")
     assert result.returncode != 0

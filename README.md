@@ -55,13 +55,33 @@ pulse, and a fine change moves charge into the forward-bias reference.
 
 ## 3 Results
 
-The following table gives the specification's rows with the figures of the
-last `signoff run signoff/alchron.toml`. Every figure comes from the schematic
-(the kit's models with estimated junction areas and wire loads); nothing is
-drawn or extracted yet. The worst corner is given where a row is judged at
-several.
+The following table gives the specification's rows and the project's own rows
+with the figures of the CI run of 2026-12-20 (`signoff run
+signoff/alchron.toml` at tt, slow, slow_cold and fast, which ended SIGNOFF
+OPEN). Every figure comes from the schematic (the kit's models with estimated
+junction areas and wire loads); nothing is drawn or extracted yet. A range
+gives the least and greatest of the four corners, and the worst corner is
+named.
 
-@RESULTS@
+| Row | Limit | Result | Worst corner | Status |
+|---|---|---|---|---|
+| Calibrated span, tt (function_typical) | 3.104 to 3.296 ns | 3.192 ns, code 18 | tt | met |
+| Calibrated span, every corner (span) | 3.104 to 3.296 ns | 3.187 to 3.203 ns | fast | met |
+| Calibration time (cal_time) | at most 200 ns | 141.4 ns | all alike | met |
+| Smallest coarse step (coarse_step_low) | at least 80 ps | 96.0 ps | slow_cold | met |
+| Largest coarse step (coarse_step_high) | at most 120 ps | 111.9 ps | slow_cold | met |
+| Power at 100 MHz, tt (power) | at most 2 mW | 1.67 mW | tt | met |
+| Median fine step (fine_median) | 0.5 to 4 ps | 0.76 to 3.21 ps | fast | met |
+| Smallest fine step (fine_monotonic) | at least 0.01 ps | 0.74 ps | fast | met |
+| Fine step sigma, 30 samples (fine_sigma) | at most 0.5 ps | 0.048 ps | tt | met |
+| Fine range over largest coarse step (fine_cover, stretch) | at least 1 | 0.26 to 1.04 | fast | unmet, pending |
+| Delay moved by a 50 mV supply step (supply_step, stretch) | at most 15 ps | 127 to 501 ps | slow_cold | unmet, pending |
+| trig_out rises before the first trigger (early_output) | 0 | 0 | all alike | met |
+| Triggers without exactly one output (every_trigger) | 0 | 0 | all alike | met |
+| Calibration at code 0 or 63 (cal_flag) | 0 | 0, codes 10 to 60 | all alike | met |
+| Fine code 32 on the path at tap 31 (fine_on_path) | at least 0.32 ps | 26.3 to 116.9 ps | fast | met |
+| Extra outputs after a 0 to 31 code change (code_change) | 0 | 0 | all alike | met |
+| Model, logic bench, reset test, flow timing (7 rows) | as specified | not built yet | | pending |
 
 ## 4 Quick start
 
