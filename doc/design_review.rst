@@ -107,9 +107,9 @@ tt, slow, slow_cold and fast.
 The following table gives the run time of each bench at the fast corner and of
 the whole CI run (R8).
 
-The bench times are wall-clock times of the CI run on this machine of eight
-cores, with the four corners and the benches sharing the cores; fine_mc runs
-at tt only.
+The bench times are wall-clock times of two CI runs on this machine of eight
+cores, with the four corners and the benches sharing the cores; the second
+run was about 20 % slower throughout. fine_mc runs at tt only.
 
 .. list-table::
    :header-rows: 1
@@ -119,20 +119,22 @@ at tt only.
      - Time
      - Content
    * - top
-     - 31 min
+     - 31 and 37 min
      - 261 ns whole circuit at a 10 ps step limit, logic under d_cosim
    * - steps
-     - 43 min
+     - 43 and 52 min
      - six trim runs at 10 ps, then the delay path at 20 ps
    * - fine
-     - 7.1 min
+     - 7.1 and 9.2 min
      - codes 0 to 32, each held 100 ns
    * - fine_mc
-     - 31 s a sample, 6.3 min for 30
+     - 31 and 40 s a sample, 6.3 and 7.3 min for 30
      - two triggers, one unit in the middle of fine_line
    * - CI, whole
-     - 44 min
-     - unit tests, then ``signoff run`` (spec check 2,598 s)
+     - 44 and 53 min
+     - unit tests, then ``signoff run`` (spec check 2,598 s in the first run)
 
 steps at fast is the longest bench, and it sets the CI time. CI exceeds its
-aim of 30 minutes by 14 minutes.
+aim of 30 minutes by 14 to 23 minutes. The steps run at fast came within 8
+minutes of its 60-minute time-out in the second run, so top and steps now
+have a 90-minute time-out.

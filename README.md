@@ -93,7 +93,7 @@ the Python packages of `requirements.txt` and compile the RTL):
 
 `make calibrate` runs the whole circuit (about 1,000 transistors and the
 search logic under ngspice's d_cosim with Icarus) for 261 ns and takes about
-30 minutes on one core.
+30 to 35 minutes on one core.
 
 ## 5 Sign-off
 
