@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------------------
 # test_coarse_cell.py    coarse cell delay against starve current
 # ---------------------------------------------------------------------------
-
 import numpy as np
 import pytest
 

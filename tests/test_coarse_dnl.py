@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------------------
 # test_coarse_dnl.py    starve DAC current and DNL at every code
 # ---------------------------------------------------------------------------
-
 import numpy as np
 import pytest
 

@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------------------
 # test_coarse_settle.py    starve bias settling after a code step
 # ---------------------------------------------------------------------------
-
 import numpy as np
 import pytest
 

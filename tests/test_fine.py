@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------------------
 # test_fine.py    fine step, mismatch step and recovery figures
 # ---------------------------------------------------------------------------
-
 import numpy as np
 import pytest
 

@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------------------
 # test_pd.py    phase detector and front-end figures on synthetic waves
 # ---------------------------------------------------------------------------
-
 import numpy as np
 import pytest
 
