@@ -1,4 +1,4 @@
-Alchron whole circuit: reset, calibration and ten triggers
+Alchron whole circuit: reset, calibration, an early trigger and ten triggers
 * ---------------------------------------------------------------------------
 * top.sp    whole-circuit calibration and trigger bench
 * ---------------------------------------------------------------------------
@@ -20,6 +20,8 @@ Alchron whole circuit: reset, calibration and ten triggers
 .param first_trig = 160n
 .param trig_rate  = 10n
 .param trig_width = 2n
+.param early_trig  = 143.7n
+.param early_width = 5n
 
 * ---------------------------------------------------------------------------
 * Supplies
@@ -49,7 +51,12 @@ riref      vdd iref  1meg
 * ---------------------------------------------------------------------------
 
 * Sources drive bench inverters, so they are written inverted.
-vtrig      trig_source 0  pulse({vdd} 0 {first_trig} {edge} {edge} {trig_width} {trig_rate} 10)
+vtrig      trig_main 0  pulse({vdd} 0 {first_trig} {edge} {edge} {trig_width} {trig_rate} 10)
+
+* Early trigger, in series with the train. It enters after sel_ref has
+* switched, and its pulse is at out_gate when out_en rises: at tap 31 the
+* path to out_gate takes 3.3 to 7 ns over the corners, so it is 5 ns wide.
+vearly     trig_source trig_main  pulse(0 {-vdd} {early_trig} {edge} {edge} {early_width} 1u)
 xtrig      trig_source trig vbench 0  bench_inverter
 
 * Coarse code 31 through calibration, then 15 for the triggers
@@ -115,14 +122,16 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
+* KLU: same edges as the default solver within 0.0001 ps, 1.6 times faster
+option klu
 save v(rst_n) v(cal_done) v(cal_fail) v(trig) v(trig_out) v(sel_ref) v(out_en)
 +    v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xcore.xline.t0) v(xcore.xline.t32)
-+    i(vdd)
++    v(xcore.fine_out) i(vdd)
 * Keep the 10 ps step limit: it holds the span within 7 ps of a 5 ps run,
 * where a 50 ps limit moved it by over 100 ps.
 tran 10p 261n
 wrdata top.txt v(rst_n) v(cal_done) v(cal_fail) v(trig) v(trig_out) v(sel_ref)
 +      v(out_en) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
-+      v(xcore.xline.t0) v(xcore.xline.t32) i(vdd)
++      v(xcore.xline.t0) v(xcore.xline.t32) v(xcore.fine_out) i(vdd)
 .endc
 .end

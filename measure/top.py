@@ -9,10 +9,12 @@ import numpy as np
 
 from measure import waves
 
-TRIGGERS    = 10
+TRIGGERS    = 10        # after cal_done
+EARLY       = 1         # before cal_done, in flight when out_en rises
 CODE_BITS   = ["v(d5)", "v(d4)", "v(d3)", "v(d2)", "v(d1)", "v(d0)"]
 NEEDED      = ["v(rst_n)", "v(cal_done)", "v(cal_fail)", "v(trig)", "v(trig_out)",
-               "v(xcore.xline.t0)", "v(xcore.xline.t32)", "i(vdd)"] + CODE_BITS
+               "v(out_en)", "v(xcore.fine_out)", "v(xcore.xline.t0)", "v(xcore.xline.t32)",
+               "i(vdd)"] + CODE_BITS
 AFTER_DONE  = 1e-9      # bits settle this long after cal_done
 
 
@@ -32,12 +34,36 @@ def calibration(table, vdd):
     return release, done, code, failed
 
 
-def triggers(table, vdd):
-    """Rising trigger edges, which must number TRIGGERS."""
+def triggers(table, vdd, done):
+    """Rising trigger edges before and after cal_done, EARLY and TRIGGERS of them."""
     rises = waves.crossings(table["time"], table["v(trig)"], vdd / 2, "rise")
-    if rises.size != TRIGGERS:
-        raise waves.MeasureError(f"{rises.size} trigger edges, expected {TRIGGERS}")
-    return rises
+    early, late = rises[rises < done], rises[rises >= done]
+    if early.size != EARLY or late.size != TRIGGERS:
+        raise waves.MeasureError(f"{early.size} trigger edges before cal_done and {late.size}"
+                                 f" after, expected {EARLY} and {TRIGGERS}")
+    return early, late
+
+
+def early_margin(table, vdd, early):
+    """How far out_en rises inside the early pulse at the gate input.
+
+    The lesser of the time from the pulse's rise at fine_out to the out_en
+    rise and from there to the pulse's fall. The case is only tested if
+    both are positive.
+    """
+    time, half = table["time"], vdd / 2
+    enable = waves.first_after(waves.crossings(time, table["v(out_en)"], half, "rise"),
+                               early[0], "out_en rise")
+    gate = table["v(xcore.fine_out)"]
+    rise = waves.first_after(waves.crossings(time, gate, half, "rise"), early[0],
+                             "early pulse at the gate")
+    fall = waves.first_after(waves.crossings(time, gate, half, "fall"), rise,
+                             "early pulse end at the gate")
+    margin = min(enable - rise, fall - enable)
+    if margin <= 0:
+        raise waves.MeasureError(f"early pulse is not at the gate when out_en rises"
+                                 f" (margin {margin * 1e9:.3f} ns)")
+    return margin
 
 
 def spans(table, vdd, rises):
@@ -53,7 +79,8 @@ def spans(table, vdd, rises):
 
 
 def output_edges(table, vdd, rises):
-    """trig_out rises before the first trigger, and triggers without one rise."""
+    """trig_out rises before the first trigger after cal_done, and triggers
+    after it without exactly one rise."""
     edges = waves.crossings(table["time"], table["v(trig_out)"], vdd / 2, "rise")
     early = int(np.sum(edges < rises[0]))
     slots = np.append(rises, np.inf)
@@ -74,9 +101,8 @@ def power(table, vdd, rises):
 def measure(folder, vdd):
     table = waves.read_table(os.path.join(folder, "top.txt"), NEEDED)
     release, done, code, failed = calibration(table, vdd)
-    rises = triggers(table, vdd)
-    if rises[0] < done:
-        raise waves.MeasureError("first trigger before cal_done")
+    early, rises = triggers(table, vdd, done)
+    margin = early_margin(table, vdd, early)
     span = spans(table, vdd, rises)
     early, missed = output_edges(table, vdd, rises)
     return {
@@ -88,6 +114,7 @@ def measure(folder, vdd):
         "power_mw":        power(table, vdd, rises) * 1e3,
         "false_edges":     early,
         "missed_triggers": missed,
+        "early_margin_ns": margin * 1e9,
     }
 
 

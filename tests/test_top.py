@@ -12,6 +12,7 @@ STEP  = 10e-12
 END   = 265e-9
 EDGE  = 20e-12
 TRIGS = [160e-9 + 10e-9 * k for k in range(10)]
+EARLY = 142.3e-9       # 5 ns wide, at the gate from 146.3 to 151.3 ns
 
 
 def pulses(time, edges):
@@ -19,7 +20,7 @@ def pulses(time, edges):
 
 
 def bench(span=(3.1e-9, 3.3e-9), code=36, fail=0, out_edges=None, current=-1e-3,
-          done=150e-9):
+          done=150e-9, early=(EARLY,), gate_delay=4e-9):
     time = np.arange(0.0, END, STEP)
     table = {"time": time}
     table["v(rst_n)"] = pulses(time, [(10e-9, True)])
@@ -28,8 +29,13 @@ def bench(span=(3.1e-9, 3.3e-9), code=36, fail=0, out_edges=None, current=-1e-3,
     for index, name in enumerate(top.CODE_BITS):
         bit = (code >> (5 - index)) & 1
         table[name] = pulses(time, [(done - 5e-9, True)] if bit else [])
+    table["v(out_en)"] = pulses(time, [(done, True)])
     trig = [(t, True) for t in TRIGS] + [(t + 2e-9, False) for t in TRIGS]
+    trig += [(t, True) for t in early] + [(t + 5e-9, False) for t in early]
     table["v(trig)"] = pulses(time, trig)
+    gate = [(t + gate_delay, True) for t in TRIGS] + [(t + gate_delay + 2e-9, False) for t in TRIGS]
+    gate += [(t + gate_delay, True) for t in early] + [(t + gate_delay + 5e-9, False) for t in early]
+    table["v(xcore.fine_out)"] = pulses(time, gate)
     t0 = [(t + 0.2e-9, True) for t in TRIGS] + [(t + 2.2e-9, False) for t in TRIGS]
     table["v(xcore.xline.t0)"] = pulses(time, t0)
     t32 = []
@@ -61,6 +67,33 @@ def test_known_answer(tmp_path):
     assert figures["cal_fail"] == 0
     assert figures["power_mw"] == pytest.approx(1.8, rel=1e-3)
     assert figures["false_edges"] == 0
+    assert figures["missed_triggers"] == 0
+    assert figures["early_margin_ns"] == pytest.approx(1.3, abs=0.01)
+
+
+def test_early_margin_either_side(tmp_path):
+    late = top.measure(write(tmp_path, bench(gate_delay=7.2e-9)), VDD)
+    assert late["early_margin_ns"] == pytest.approx(0.5, abs=0.01)
+    soon = top.measure(write(tmp_path, bench(gate_delay=3.2e-9)), VDD)
+    assert soon["early_margin_ns"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_early_pulse_off_the_gate_fails(tmp_path):
+    for delay in (2.0e-9, 8.5e-9):
+        with pytest.raises(waves.MeasureError):
+            top.measure(write(tmp_path, bench(gate_delay=delay)), VDD)
+
+
+def test_early_trigger_count(tmp_path):
+    for early in ((), (EARLY, EARLY - 20e-9)):
+        with pytest.raises(waves.MeasureError):
+            top.measure(write(tmp_path, bench(early=early)), VDD)
+
+
+def test_output_at_enable_is_false(tmp_path):
+    edges = [150e-9] + [t + 5e-9 for t in TRIGS]
+    figures = top.measure(write(tmp_path, bench(out_edges=edges)), VDD)
+    assert figures["false_edges"] == 1
     assert figures["missed_triggers"] == 0
 
 

@@ -39,7 +39,10 @@ The user then sets coarse[4:0] to select tap k and fine[31:0] to bias the
 first n fine units (a thermometer code), and each rising edge of trig leaves
 trig_out after a fixed delay plus k coarse steps minus n fine steps. trig_out
 stays low until out_en, which rises with cal_done, six cycles after the line
-has been switched from the reference to trig.
+has been switched from the reference to trig. The output gate latches out_en
+while its input is high, so out_en takes effect only between pulses: a
+trigger in flight when out_en rises gives no output, and a reset in operation
+does not cut a pulse short.
 
 The codes may change only between triggers, under the rules of the following
 table. A coarse change while a tap is still high can produce a second output
@@ -50,6 +53,7 @@ pulse, and a fine change moves charge into the forward-bias reference.
 | Trigger rate | 100 MHz or less |
 | trig high time | 2 ns (the width simulated) |
 | trig at the end of calibration | low |
+| Reset in operation | asserted only while trig is low; a pulse already at the output gate completes |
 | Coarse code change | 4 ns or more after trig falls, 4 ns or more before the next trig rise |
 | Fine code change | 100 ns or more before the next trig rise |
 
