@@ -29,6 +29,13 @@ $(BUILD)/.setup: requirements.txt
 
 rtl: $(RTL_VVP)
 
+# The drawn fine section: build/gds/fine_line.gds and doc/fine_line_layout.png.
+.PHONY: layout
+PYTHON_EXE  ?= python3
+
+layout:
+	$(PYTHON_EXE) layout/fine_line.py
+
 # The wrapper comes first so that its timescale covers the RTL too.
 $(RTL_VVP): benches/cosim/alchron_cal_cosim.sv rtl/alchron_cal.sv
 	mkdir -p $(dir $@)

@@ -6,10 +6,10 @@ forward-bias recovery after a full code jump
 .include "$ROOT/benches/bench_inverter.spice"
 
 * ---------------------------------------------------------------------------
-* Supplies and reference
+* Supply
 * ---------------------------------------------------------------------------
+* The line holds its own forward-bias reference; vfbb is its test pin.
 vdd    vdd   0  {vdd}
-xref   vfbb  vdd 0 fbb_ref
 
 * ---------------------------------------------------------------------------
 * Trigger path
@@ -81,9 +81,10 @@ rf31  fs_all f31  2k
 * Run
 * ---------------------------------------------------------------------------
 * Resolve each rising trigger at reltol 1e-5 and trtol 1, from 100 ps before
-* it for 3.6 ns, and run the rest at the defaults. One tolerance for the
+* it for 4.6 ns, and run the rest at the defaults. One tolerance for the
 * whole run jitters the delay by up to 1 ps a trigger at fast and slow_cold,
-* or takes twice as long.
+* or takes twice as long. Keep the window longer than the line's delay (3.3 ns
+* extracted at slow_cold): edges outside it moved steps by up to 7 ps.
 .options reltol=1e-3 trtol=7
 .param finish = 708n
 .csparam finish = {finish}
@@ -96,7 +97,7 @@ save v(line_in) v(trig_out) v(vdd)
 * Tolerance windows
 compose starts values 50e-9 120e-9 140e-9 180e-9 200e-9 500e-9 620e-9 640e-9 680e-9 700e-9
 let opens = starts - 100e-12
-let shuts = opens + 3.6e-9
+let shuts = opens + 4.6e-9
 let trigger = 0
 while trigger < length(starts)
   let t_on = opens[trigger]

@@ -11,10 +11,10 @@ fine line step at every code
 .csparam window = {window}
 
 * ---------------------------------------------------------------------------
-* Supplies and reference
+* Supply
 * ---------------------------------------------------------------------------
+* The line holds its own forward-bias reference; vfbb is its test pin.
 vdd    vdd   0  {vdd}
-xref   vfbb  vdd 0 fbb_ref
 
 * ---------------------------------------------------------------------------
 * Trigger path
@@ -113,9 +113,12 @@ rf31  fs31  f31  2k
 * Run
 * ---------------------------------------------------------------------------
 * Resolve each rising trigger at reltol 1e-5 and trtol 1, from 100 ps before
-* it for 3.6 ns, and run the rest at the defaults. One tolerance for the
+* it for 4.6 ns, and run the rest at the defaults. One tolerance for the
 * whole run jitters the delay by up to 1 ps a trigger at fast and slow_cold,
-* or takes twice as long.
+* or takes twice as long. Keep the window longer than the line's delay (3.3 ns
+* extracted at slow_cold): edges outside it moved steps by up to 7 ps.
+* Keep the default solver: option klu ran 13 % faster at tt, extracted, and
+* moved single steps by up to 0.015 ps.
 .options reltol=1e-3 trtol=7
 .param finish = {34*window}
 .csparam finish = {finish}
@@ -128,7 +131,7 @@ save v(line_in) v(trig_out) v(vdd)
 * Tolerance windows
 let starts = 100e-9 + window * vector(34)
 let opens = starts - 100e-12
-let shuts = opens + 3.6e-9
+let shuts = opens + 4.6e-9
 let trigger = 0
 while trigger < length(starts)
   let t_on = opens[trigger]

@@ -4,6 +4,7 @@ coarse mux delay from every tap
 * ---------------------------------------------------------------------------
 .include "$ROOT/cells/coarse_mux.spice"
 .include "$ROOT/cells/fine_unit.spice"
+.include "$ROOT/cells/fbb_ref.spice"
 
 .param window = 4n
 

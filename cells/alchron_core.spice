@@ -56,7 +56,7 @@ xmux tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12
 + tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24
 + tap25 tap26 tap27 tap28 tap29 tap30 tap31 c4 c3 c2 c1 c0 mux_out vdd vss
 + coarse_mux
-xfbb       vfbb vdd vss                                      fbb_ref
+* fine_line holds its forward-bias reference; vfbb is its test pin
 xfine mux_out fine_out f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
 + f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31 vfbb vdd vss
 + fine_line

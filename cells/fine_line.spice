@@ -2,11 +2,19 @@
 * fine_line.spice    32-unit back-gate-tuned fine delay line
 * ---------------------------------------------------------------------------
 .include "fine_unit.spice"
+.include "fbb_ref.spice"
 
 .subckt fine_line in out
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
 + f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
 + vfbb vdd vss
+
+* vfbb is driven inside and stays a port as a test pin.
+
+* ---------------------------------------------------------------------------
+* Forward-bias reference
+* ---------------------------------------------------------------------------
+xfbb     vfbb vdd vss fbb_ref
 
 * ---------------------------------------------------------------------------
 * Units
@@ -47,40 +55,11 @@ xunit30  n30  n31  f30  vfbb vdd vss fine_unit
 xunit31  n31  out  f31  vfbb vdd vss fine_unit
 
 * ---------------------------------------------------------------------------
-* Wire loads
+* Dummy units
 * ---------------------------------------------------------------------------
-cw1   n1   vss 0.5f   $ wire 5 um
-cw2   n2   vss 0.5f   $ wire 5 um
-cw3   n3   vss 0.5f   $ wire 5 um
-cw4   n4   vss 0.5f   $ wire 5 um
-cw5   n5   vss 0.5f   $ wire 5 um
-cw6   n6   vss 0.5f   $ wire 5 um
-cw7   n7   vss 0.5f   $ wire 5 um
-cw8   n8   vss 0.5f   $ wire 5 um
-cw9   n9   vss 0.5f   $ wire 5 um
-cw10  n10  vss 0.5f   $ wire 5 um
-cw11  n11  vss 0.5f   $ wire 5 um
-cw12  n12  vss 0.5f   $ wire 5 um
-cw13  n13  vss 0.5f   $ wire 5 um
-cw14  n14  vss 0.5f   $ wire 5 um
-cw15  n15  vss 0.5f   $ wire 5 um
-cw16  n16  vss 0.5f   $ wire 5 um
-cw17  n17  vss 0.5f   $ wire 5 um
-cw18  n18  vss 0.5f   $ wire 5 um
-cw19  n19  vss 0.5f   $ wire 5 um
-cw20  n20  vss 0.5f   $ wire 5 um
-cw21  n21  vss 0.5f   $ wire 5 um
-cw22  n22  vss 0.5f   $ wire 5 um
-cw23  n23  vss 0.5f   $ wire 5 um
-cw24  n24  vss 0.5f   $ wire 5 um
-cw25  n25  vss 0.5f   $ wire 5 um
-cw26  n26  vss 0.5f   $ wire 5 um
-cw27  n27  vss 0.5f   $ wire 5 um
-cw28  n28  vss 0.5f   $ wire 5 um
-cw29  n29  vss 0.5f   $ wire 5 um
-cw30  n30  vss 0.5f   $ wire 5 um
-cw31  n31  vss 0.5f   $ wire 5 um
-cw32  out  vss 0.5f   $ wire 5 um to out_gate
-cwfbb vfbb vss 16f    $ wire 160 um along the line
+* One at each end of the row, so every unit has a unit on both sides. Input
+* and code are held low; the well stays at vdd.
+xdum0    vss  dum0_out  vss  vfbb vdd vss fine_unit   $ left of unit 0
+xdum1    vss  dum1_out  vss  vfbb vdd vss fine_unit   $ right of unit 31
 
 .ends fine_line
