@@ -145,7 +145,7 @@ class Session:
             ["ngspice", "-p"], cwd=folder, text=True, bufsize=1,
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         self.run(["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                  f"source {deck_name}", "option numdgt=12"])
+                  f"source {deck_name}", "option numdgt=12", "option klu"])
 
     def run(self, commands):
         """Send commands; fail on an error line or an early exit."""
