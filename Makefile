@@ -13,6 +13,7 @@ CHAR        := $(BUILD)/char
 
 .PHONY: all setup rtl test calibrate signoff pending clean
 .PHONY: char char-line char-cell char-mirror char-dnl char-pd char-front char-mux char-fbb
+.PHONY: crossings mismatch mismatch-pd mismatch-front mismatch-mirror mismatch-dnl
 
 all: rtl
 
@@ -95,6 +96,61 @@ char-mux: setup
 
 char-fbb: setup
 	$(call characterise,fbb_recovery,slow)
+
+# ---------------------------------------------------------------------------
+# Crossings and mismatch outside CI
+# ---------------------------------------------------------------------------
+
+CHAR_CONFIG := char/characterise.toml
+CROSSINGS   := ss_cold_hv,ff_hot_lv,ff_rc_high,ss_rc_low,tt_rc_low,tt_rc_high
+LINE_CODES  := 0,16,32,48,63
+SAMPLES     ?= 10
+
+# Coarse and bias benches run last. fine_mc runs once a corner, without
+# mismatch, as the shortest bench of the fine section. To run a few benches
+# again, set CROSSING_BENCHES; the summary reads the last run of every bench.
+CROSSING_BENCHES := pd_aperture front_skew mux_skew fbb_recovery fine_mc \
+                    cell_current mirror_gain mirror_settle dac_dnl line_span
+
+# One signoff sim of bench $(1) into folder $(2) with options $(3), appended
+# to $(4), with the state of cells/ beside it. A failing run is recorded and
+# does not stop the target; the summary fails at the end instead.
+define record_run
+mkdir -p $(2); \
+{ echo "run $$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git rev-parse --short HEAD)," \
+       "cells/ sha1 $$(cat cells/*.spice | sha1sum | cut -c1-12)"; \
+  git diff --stat -- cells/ | sed 's/^/  /'; } > $(2)/$(1).state; \
+echo "== $(1) $(3) $$(date -u '+%Y-%m-%d %H:%M UTC')" >> $(4); \
+rm -f $(2)/$(1).status; \
+signoff sim $(CHAR_CONFIG) $(1) $(3) -j 2 --out $(2)/$(1) 2>&1 | tee $(2)/$(1).log | tee -a $(4); \
+echo $$? > $(2)/$(1).status
+endef
+
+crossings: setup
+	for bench in $(CROSSING_BENCHES); do \
+	  case $$bench in \
+	    line_span) options="--at code=$(LINE_CODES)" ;; \
+	    fine_mc)   options="--samples 0" ;; \
+	    *)         options="" ;; \
+	  esac; \
+	  $(call record_run,$$bench,$(CHAR)/crossings,--corner $(CROSSINGS) $$options,$(CHAR)/crossings.txt); \
+	done
+	$(PYTHON) -m char.summary crossings $(CHAR)/crossings doc/runs/crossings.txt
+
+mismatch: mismatch-pd mismatch-front mismatch-mirror mismatch-dnl
+	$(PYTHON) -m char.summary mismatch $(CHAR)/mismatch doc/runs/mismatch.txt
+
+mismatch-pd: setup
+	$(call record_run,pd_offset,$(CHAR)/mismatch,--corner tt --samples $(SAMPLES),$(CHAR)/mismatch.txt)
+
+mismatch-front: setup
+	$(call record_run,front_skew,$(CHAR)/mismatch,--corner tt --samples $(SAMPLES),$(CHAR)/mismatch.txt)
+
+mismatch-mirror: setup
+	$(call record_run,mirror_gain,$(CHAR)/mismatch,--corner tt --samples $(SAMPLES),$(CHAR)/mismatch.txt)
+
+mismatch-dnl: setup
+	$(call record_run,dac_dnl,$(CHAR)/mismatch,--corner tt --samples $(SAMPLES),$(CHAR)/mismatch.txt)
 
 clean:
 	rm -rf $(BUILD)
