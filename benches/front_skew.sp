@@ -10,7 +10,7 @@ Alchron reference front end: branch skew and launch offset
 * Bench timing
 * ---------------------------------------------------------------------------
 
-.param code    = 18
+.param code    = 12
 .param period  = 3.2n
 .param edge    = 30p
 .param first   = 1n

@@ -6,7 +6,7 @@ Alchron coarse line span at one DAC code
 .include "$ROOT/cells/coarse_line.spice"
 
 * A trim search substitutes this line, so it stays one line of this form.
-.param code = 18
+.param code = 12
 
 * ---------------------------------------------------------------------------
 * Bench timing

@@ -6,7 +6,7 @@ Alchron starve mirror gain at one DAC code
 .include "$ROOT/cells/coarse_line.spice"
 
 * A sweep substitutes this line, so it stays one line of this form.
-.param code = 18
+.param code = 12
 
 * DAC bits of code
 .param bit5 = {floor(code/32)}

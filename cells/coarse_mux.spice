@@ -1,8 +1,13 @@
 * ---------------------------------------------------------------------------
 * coarse_mux.spice    32:1 transmission-gate tap mux
 * ---------------------------------------------------------------------------
-* Three inversions lie on every path (rebuffers after levels 2 and 4, and the
+* Three inversions lie on every path (rebuffers after levels 1 and 3, and the
 * output driver), so out is in phase with the chain and opposite to the taps.
+* Each tap buffer drives one level alone: it keeps the kit input load on the
+* chain, and behind two levels its slow edge set the step error under
+* mismatch. Levels 2 to 5 and the rebuffers after level 3 are two cells in
+* parallel, each with its own mismatch draw: the step from tap 15 to 16
+* crosses every level of two paths.
 * Every path crosses the same cells and the same estimated wire, so the tap
 * skew is set by mismatch alone. Wire lengths assume a 10 um tap pitch.
 
@@ -28,62 +33,87 @@ xsel_inv4  c4   sb4  vdd vss mux_buffer
 xsel_buf4  sb4  s4   vdd vss mux_buffer
 
 * ---------------------------------------------------------------------------
-* Level 1, c0 at the leaves
+* Level 1, c0 at the leaves, and rebuffer
 * ---------------------------------------------------------------------------
-xlevel1_0   tap0   tap1   s0 sb0 l1_0   vdd vss tg_mux2
-xlevel1_1   tap2   tap3   s0 sb0 l1_1   vdd vss tg_mux2
-xlevel1_2   tap4   tap5   s0 sb0 l1_2   vdd vss tg_mux2
-xlevel1_3   tap6   tap7   s0 sb0 l1_3   vdd vss tg_mux2
-xlevel1_4   tap8   tap9   s0 sb0 l1_4   vdd vss tg_mux2
-xlevel1_5   tap10  tap11  s0 sb0 l1_5   vdd vss tg_mux2
-xlevel1_6   tap12  tap13  s0 sb0 l1_6   vdd vss tg_mux2
-xlevel1_7   tap14  tap15  s0 sb0 l1_7   vdd vss tg_mux2
-xlevel1_8   tap16  tap17  s0 sb0 l1_8   vdd vss tg_mux2
-xlevel1_9   tap18  tap19  s0 sb0 l1_9   vdd vss tg_mux2
-xlevel1_10  tap20  tap21  s0 sb0 l1_10  vdd vss tg_mux2
-xlevel1_11  tap22  tap23  s0 sb0 l1_11  vdd vss tg_mux2
-xlevel1_12  tap24  tap25  s0 sb0 l1_12  vdd vss tg_mux2
-xlevel1_13  tap26  tap27  s0 sb0 l1_13  vdd vss tg_mux2
-xlevel1_14  tap28  tap29  s0 sb0 l1_14  vdd vss tg_mux2
-xlevel1_15  tap30  tap31  s0 sb0 l1_15  vdd vss tg_mux2
+xlevel1_0    tap0   tap1   s0 sb0 l1_0   vdd vss tg_mux2
+xlevel1_1    tap2   tap3   s0 sb0 l1_1   vdd vss tg_mux2
+xlevel1_2    tap4   tap5   s0 sb0 l1_2   vdd vss tg_mux2
+xlevel1_3    tap6   tap7   s0 sb0 l1_3   vdd vss tg_mux2
+xlevel1_4    tap8   tap9   s0 sb0 l1_4   vdd vss tg_mux2
+xlevel1_5    tap10  tap11  s0 sb0 l1_5   vdd vss tg_mux2
+xlevel1_6    tap12  tap13  s0 sb0 l1_6   vdd vss tg_mux2
+xlevel1_7    tap14  tap15  s0 sb0 l1_7   vdd vss tg_mux2
+xlevel1_8    tap16  tap17  s0 sb0 l1_8   vdd vss tg_mux2
+xlevel1_9    tap18  tap19  s0 sb0 l1_9   vdd vss tg_mux2
+xlevel1_10   tap20  tap21  s0 sb0 l1_10  vdd vss tg_mux2
+xlevel1_11   tap22  tap23  s0 sb0 l1_11  vdd vss tg_mux2
+xlevel1_12   tap24  tap25  s0 sb0 l1_12  vdd vss tg_mux2
+xlevel1_13   tap26  tap27  s0 sb0 l1_13  vdd vss tg_mux2
+xlevel1_14   tap28  tap29  s0 sb0 l1_14  vdd vss tg_mux2
+xlevel1_15   tap30  tap31  s0 sb0 l1_15  vdd vss tg_mux2
+xrebuf1_0    l1_0   r1_0   vdd vss mux_buffer
+xrebuf1_1    l1_1   r1_1   vdd vss mux_buffer
+xrebuf1_2    l1_2   r1_2   vdd vss mux_buffer
+xrebuf1_3    l1_3   r1_3   vdd vss mux_buffer
+xrebuf1_4    l1_4   r1_4   vdd vss mux_buffer
+xrebuf1_5    l1_5   r1_5   vdd vss mux_buffer
+xrebuf1_6    l1_6   r1_6   vdd vss mux_buffer
+xrebuf1_7    l1_7   r1_7   vdd vss mux_buffer
+xrebuf1_8    l1_8   r1_8   vdd vss mux_buffer
+xrebuf1_9    l1_9   r1_9   vdd vss mux_buffer
+xrebuf1_10   l1_10  r1_10  vdd vss mux_buffer
+xrebuf1_11   l1_11  r1_11  vdd vss mux_buffer
+xrebuf1_12   l1_12  r1_12  vdd vss mux_buffer
+xrebuf1_13   l1_13  r1_13  vdd vss mux_buffer
+xrebuf1_14   l1_14  r1_14  vdd vss mux_buffer
+xrebuf1_15   l1_15  r1_15  vdd vss mux_buffer
 
 * ---------------------------------------------------------------------------
-* Level 2 and rebuffer
+* Levels 2 and 3 and rebuffer
 * ---------------------------------------------------------------------------
-xlevel2_0   l1_0   l1_1   s1 sb1 l2_0   vdd vss tg_mux2
-xlevel2_1   l1_2   l1_3   s1 sb1 l2_1   vdd vss tg_mux2
-xlevel2_2   l1_4   l1_5   s1 sb1 l2_2   vdd vss tg_mux2
-xlevel2_3   l1_6   l1_7   s1 sb1 l2_3   vdd vss tg_mux2
-xlevel2_4   l1_8   l1_9   s1 sb1 l2_4   vdd vss tg_mux2
-xlevel2_5   l1_10  l1_11  s1 sb1 l2_5   vdd vss tg_mux2
-xlevel2_6   l1_12  l1_13  s1 sb1 l2_6   vdd vss tg_mux2
-xlevel2_7   l1_14  l1_15  s1 sb1 l2_7   vdd vss tg_mux2
-xrebuf2_0   l2_0   r2_0   vdd vss mux_buffer
-xrebuf2_1   l2_1   r2_1   vdd vss mux_buffer
-xrebuf2_2   l2_2   r2_2   vdd vss mux_buffer
-xrebuf2_3   l2_3   r2_3   vdd vss mux_buffer
-xrebuf2_4   l2_4   r2_4   vdd vss mux_buffer
-xrebuf2_5   l2_5   r2_5   vdd vss mux_buffer
-xrebuf2_6   l2_6   r2_6   vdd vss mux_buffer
-xrebuf2_7   l2_7   r2_7   vdd vss mux_buffer
+xlevel2_0a   r1_0   r1_1   s1 sb1 l2_0   vdd vss tg_mux2
+xlevel2_0b   r1_0   r1_1   s1 sb1 l2_0   vdd vss tg_mux2
+xlevel2_1a   r1_2   r1_3   s1 sb1 l2_1   vdd vss tg_mux2
+xlevel2_1b   r1_2   r1_3   s1 sb1 l2_1   vdd vss tg_mux2
+xlevel2_2a   r1_4   r1_5   s1 sb1 l2_2   vdd vss tg_mux2
+xlevel2_2b   r1_4   r1_5   s1 sb1 l2_2   vdd vss tg_mux2
+xlevel2_3a   r1_6   r1_7   s1 sb1 l2_3   vdd vss tg_mux2
+xlevel2_3b   r1_6   r1_7   s1 sb1 l2_3   vdd vss tg_mux2
+xlevel2_4a   r1_8   r1_9   s1 sb1 l2_4   vdd vss tg_mux2
+xlevel2_4b   r1_8   r1_9   s1 sb1 l2_4   vdd vss tg_mux2
+xlevel2_5a   r1_10  r1_11  s1 sb1 l2_5   vdd vss tg_mux2
+xlevel2_5b   r1_10  r1_11  s1 sb1 l2_5   vdd vss tg_mux2
+xlevel2_6a   r1_12  r1_13  s1 sb1 l2_6   vdd vss tg_mux2
+xlevel2_6b   r1_12  r1_13  s1 sb1 l2_6   vdd vss tg_mux2
+xlevel2_7a   r1_14  r1_15  s1 sb1 l2_7   vdd vss tg_mux2
+xlevel2_7b   r1_14  r1_15  s1 sb1 l2_7   vdd vss tg_mux2
+xlevel3_0a   l2_0   l2_1   s2 sb2 l3_0   vdd vss tg_mux2
+xlevel3_0b   l2_0   l2_1   s2 sb2 l3_0   vdd vss tg_mux2
+xlevel3_1a   l2_2   l2_3   s2 sb2 l3_1   vdd vss tg_mux2
+xlevel3_1b   l2_2   l2_3   s2 sb2 l3_1   vdd vss tg_mux2
+xlevel3_2a   l2_4   l2_5   s2 sb2 l3_2   vdd vss tg_mux2
+xlevel3_2b   l2_4   l2_5   s2 sb2 l3_2   vdd vss tg_mux2
+xlevel3_3a   l2_6   l2_7   s2 sb2 l3_3   vdd vss tg_mux2
+xlevel3_3b   l2_6   l2_7   s2 sb2 l3_3   vdd vss tg_mux2
+xrebuf3_0a   l3_0   r3_0   vdd vss mux_buffer
+xrebuf3_0b   l3_0   r3_0   vdd vss mux_buffer
+xrebuf3_1a   l3_1   r3_1   vdd vss mux_buffer
+xrebuf3_1b   l3_1   r3_1   vdd vss mux_buffer
+xrebuf3_2a   l3_2   r3_2   vdd vss mux_buffer
+xrebuf3_2b   l3_2   r3_2   vdd vss mux_buffer
+xrebuf3_3a   l3_3   r3_3   vdd vss mux_buffer
+xrebuf3_3b   l3_3   r3_3   vdd vss mux_buffer
 
 * ---------------------------------------------------------------------------
-* Levels 3 and 4 and rebuffer
+* Levels 4 and 5 and output driver
 * ---------------------------------------------------------------------------
-xlevel3_0   r2_0   r2_1   s2 sb2 l3_0   vdd vss tg_mux2
-xlevel3_1   r2_2   r2_3   s2 sb2 l3_1   vdd vss tg_mux2
-xlevel3_2   r2_4   r2_5   s2 sb2 l3_2   vdd vss tg_mux2
-xlevel3_3   r2_6   r2_7   s2 sb2 l3_3   vdd vss tg_mux2
-xlevel4_0   l3_0   l3_1   s3 sb3 l4_0   vdd vss tg_mux2
-xlevel4_1   l3_2   l3_3   s3 sb3 l4_1   vdd vss tg_mux2
-xrebuf4_0   l4_0   r4_0   vdd vss mux_buffer
-xrebuf4_1   l4_1   r4_1   vdd vss mux_buffer
-
-* ---------------------------------------------------------------------------
-* Level 5 and output driver
-* ---------------------------------------------------------------------------
-xlevel5_0   r4_0  r4_1  s4 sb4 l5_0  vdd vss tg_mux2
-xdriver     l5_0  out   vdd vss mux_buffer
+xlevel4_0a   r3_0   r3_1   s3 sb3 l4_0   vdd vss tg_mux2
+xlevel4_0b   r3_0   r3_1   s3 sb3 l4_0   vdd vss tg_mux2
+xlevel4_1a   r3_2   r3_3   s3 sb3 l4_1   vdd vss tg_mux2
+xlevel4_1b   r3_2   r3_3   s3 sb3 l4_1   vdd vss tg_mux2
+xlevel5_0a   l4_0   l4_1   s4 sb4 l5_0   vdd vss tg_mux2
+xlevel5_0b   l4_0   l4_1   s4 sb4 l5_0   vdd vss tg_mux2
+xdriver      l5_0   out    vdd vss mux_buffer
 
 * ---------------------------------------------------------------------------
 * Wire loads
@@ -121,46 +151,56 @@ cw_tap28   tap28  vss 3f    $ wire 30 um, tap buffer to leaf
 cw_tap29   tap29  vss 3f    $ wire 30 um, tap buffer to leaf
 cw_tap30   tap30  vss 3f    $ wire 30 um, tap buffer to leaf
 cw_tap31   tap31  vss 3f    $ wire 30 um, tap buffer to leaf
-cw_l1_0    l1_0   vss 1f    $ wire 10 um
-cw_l1_1    l1_1   vss 1f    $ wire 10 um
-cw_l1_2    l1_2   vss 1f    $ wire 10 um
-cw_l1_3    l1_3   vss 1f    $ wire 10 um
-cw_l1_4    l1_4   vss 1f    $ wire 10 um
-cw_l1_5    l1_5   vss 1f    $ wire 10 um
-cw_l1_6    l1_6   vss 1f    $ wire 10 um
-cw_l1_7    l1_7   vss 1f    $ wire 10 um
-cw_l1_8    l1_8   vss 1f    $ wire 10 um
-cw_l1_9    l1_9   vss 1f    $ wire 10 um
-cw_l1_10   l1_10  vss 1f    $ wire 10 um
-cw_l1_11   l1_11  vss 1f    $ wire 10 um
-cw_l1_12   l1_12  vss 1f    $ wire 10 um
-cw_l1_13   l1_13  vss 1f    $ wire 10 um
-cw_l1_14   l1_14  vss 1f    $ wire 10 um
-cw_l1_15   l1_15  vss 1f    $ wire 10 um
-cw_l2_0    l2_0   vss 0.2f  $ wire 2 um to rebuffer
-cw_l2_1    l2_1   vss 0.2f  $ wire 2 um to rebuffer
-cw_l2_2    l2_2   vss 0.2f  $ wire 2 um to rebuffer
-cw_l2_3    l2_3   vss 0.2f  $ wire 2 um to rebuffer
-cw_l2_4    l2_4   vss 0.2f  $ wire 2 um to rebuffer
-cw_l2_5    l2_5   vss 0.2f  $ wire 2 um to rebuffer
-cw_l2_6    l2_6   vss 0.2f  $ wire 2 um to rebuffer
-cw_l2_7    l2_7   vss 0.2f  $ wire 2 um to rebuffer
-cw_r2_0    r2_0   vss 2f    $ wire 20 um
-cw_r2_1    r2_1   vss 2f    $ wire 20 um
-cw_r2_2    r2_2   vss 2f    $ wire 20 um
-cw_r2_3    r2_3   vss 2f    $ wire 20 um
-cw_r2_4    r2_4   vss 2f    $ wire 20 um
-cw_r2_5    r2_5   vss 2f    $ wire 20 um
-cw_r2_6    r2_6   vss 2f    $ wire 20 um
-cw_r2_7    r2_7   vss 2f    $ wire 20 um
-cw_l3_0    l3_0   vss 4f    $ wire 40 um
-cw_l3_1    l3_1   vss 4f    $ wire 40 um
-cw_l3_2    l3_2   vss 4f    $ wire 40 um
-cw_l3_3    l3_3   vss 4f    $ wire 40 um
-cw_l4_0    l4_0   vss 0.2f  $ wire 2 um to rebuffer
-cw_l4_1    l4_1   vss 0.2f  $ wire 2 um to rebuffer
-cw_r4_0    r4_0   vss 8f    $ wire 80 um
-cw_r4_1    r4_1   vss 8f    $ wire 80 um
+cw_l1_0    l1_0   vss 0.2f  $ wire 2 um to rebuffer
+cw_l1_1    l1_1   vss 0.2f  $ wire 2 um to rebuffer
+cw_l1_2    l1_2   vss 0.2f  $ wire 2 um to rebuffer
+cw_l1_3    l1_3   vss 0.2f  $ wire 2 um to rebuffer
+cw_l1_4    l1_4   vss 0.2f  $ wire 2 um to rebuffer
+cw_l1_5    l1_5   vss 0.2f  $ wire 2 um to rebuffer
+cw_l1_6    l1_6   vss 0.2f  $ wire 2 um to rebuffer
+cw_l1_7    l1_7   vss 0.2f  $ wire 2 um to rebuffer
+cw_l1_8    l1_8   vss 0.2f  $ wire 2 um to rebuffer
+cw_l1_9    l1_9   vss 0.2f  $ wire 2 um to rebuffer
+cw_l1_10   l1_10  vss 0.2f  $ wire 2 um to rebuffer
+cw_l1_11   l1_11  vss 0.2f  $ wire 2 um to rebuffer
+cw_l1_12   l1_12  vss 0.2f  $ wire 2 um to rebuffer
+cw_l1_13   l1_13  vss 0.2f  $ wire 2 um to rebuffer
+cw_l1_14   l1_14  vss 0.2f  $ wire 2 um to rebuffer
+cw_l1_15   l1_15  vss 0.2f  $ wire 2 um to rebuffer
+cw_r1_0    r1_0   vss 1f    $ wire 10 um
+cw_r1_1    r1_1   vss 1f    $ wire 10 um
+cw_r1_2    r1_2   vss 1f    $ wire 10 um
+cw_r1_3    r1_3   vss 1f    $ wire 10 um
+cw_r1_4    r1_4   vss 1f    $ wire 10 um
+cw_r1_5    r1_5   vss 1f    $ wire 10 um
+cw_r1_6    r1_6   vss 1f    $ wire 10 um
+cw_r1_7    r1_7   vss 1f    $ wire 10 um
+cw_r1_8    r1_8   vss 1f    $ wire 10 um
+cw_r1_9    r1_9   vss 1f    $ wire 10 um
+cw_r1_10   r1_10  vss 1f    $ wire 10 um
+cw_r1_11   r1_11  vss 1f    $ wire 10 um
+cw_r1_12   r1_12  vss 1f    $ wire 10 um
+cw_r1_13   r1_13  vss 1f    $ wire 10 um
+cw_r1_14   r1_14  vss 1f    $ wire 10 um
+cw_r1_15   r1_15  vss 1f    $ wire 10 um
+cw_l2_0    l2_0   vss 2f    $ wire 20 um
+cw_l2_1    l2_1   vss 2f    $ wire 20 um
+cw_l2_2    l2_2   vss 2f    $ wire 20 um
+cw_l2_3    l2_3   vss 2f    $ wire 20 um
+cw_l2_4    l2_4   vss 2f    $ wire 20 um
+cw_l2_5    l2_5   vss 2f    $ wire 20 um
+cw_l2_6    l2_6   vss 2f    $ wire 20 um
+cw_l2_7    l2_7   vss 2f    $ wire 20 um
+cw_l3_0    l3_0   vss 0.2f  $ wire 2 um to rebuffer
+cw_l3_1    l3_1   vss 0.2f  $ wire 2 um to rebuffer
+cw_l3_2    l3_2   vss 0.2f  $ wire 2 um to rebuffer
+cw_l3_3    l3_3   vss 0.2f  $ wire 2 um to rebuffer
+cw_r3_0    r3_0   vss 4f    $ wire 40 um
+cw_r3_1    r3_1   vss 4f    $ wire 40 um
+cw_r3_2    r3_2   vss 4f    $ wire 40 um
+cw_r3_3    r3_3   vss 4f    $ wire 40 um
+cw_l4_0    l4_0   vss 8f    $ wire 80 um
+cw_l4_1    l4_1   vss 8f    $ wire 80 um
 cw_l5_0    l5_0   vss 0.2f  $ wire 2 um to driver
 cw_out     out    vss 5f    $ wire 50 um to fine_line
 cw_s0      s0     vss 30f   $ wire 300 um, select

@@ -6,80 +6,83 @@
 
 * Every current comes from one unit NMOS, written as separate instances so
 * that each unit draws its own mismatch. One unit carries 1 LSB (iref / 32).
+* The units run in weak inversion, where the current mismatch falls with
+* gate area alone: w=1 l=8 has four times the area of w=0.5 l=4 at the same
+* W/L, and halves the DAC share of the bias mismatch.
 
 * ---------------------------------------------------------------------------
 * Reference diode, 32 units
 * ---------------------------------------------------------------------------
 
-xdiode0   iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58  $ long channel for matching and output resistance
-xdiode1   iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xdiode2   iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xdiode3   iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xdiode4   iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xdiode5   iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xdiode6   iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xdiode7   iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xdiode8   iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xdiode9   iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xdiode10  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xdiode11  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xdiode12  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xdiode13  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xdiode14  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xdiode15  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xdiode16  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xdiode17  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xdiode18  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xdiode19  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xdiode20  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xdiode21  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xdiode22  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xdiode23  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xdiode24  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xdiode25  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xdiode26  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xdiode27  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xdiode28  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xdiode29  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xdiode30  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xdiode31  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
+xdiode0   iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58  $ 8 um2, for matching and output resistance
+xdiode1   iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xdiode2   iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xdiode3   iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xdiode4   iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xdiode5   iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xdiode6   iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xdiode7   iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xdiode8   iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xdiode9   iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xdiode10  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xdiode11  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xdiode12  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xdiode13  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xdiode14  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xdiode15  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xdiode16  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xdiode17  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xdiode18  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xdiode19  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xdiode20  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xdiode21  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xdiode22  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xdiode23  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xdiode24  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xdiode25  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xdiode26  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xdiode27  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xdiode28  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xdiode29  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xdiode30  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xdiode31  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
 
 * ---------------------------------------------------------------------------
 * Base leg, 32 units, always on
 * ---------------------------------------------------------------------------
 
-xbase0    legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58  $ unit, as the diode
-xbase1    legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xbase2    legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xbase3    legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xbase4    legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xbase5    legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xbase6    legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xbase7    legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xbase8    legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xbase9    legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xbase10   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xbase11   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xbase12   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xbase13   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xbase14   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xbase15   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xbase16   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xbase17   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xbase18   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xbase19   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xbase20   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xbase21   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xbase22   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xbase23   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xbase24   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xbase25   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xbase26   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xbase27   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xbase28   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xbase29   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xbase30   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xbase31   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
+xbase0    legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58  $ unit, as the diode
+xbase1    legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xbase2    legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xbase3    legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xbase4    legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xbase5    legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xbase6    legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xbase7    legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xbase8    legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xbase9    legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xbase10   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xbase11   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xbase12   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xbase13   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xbase14   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xbase15   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xbase16   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xbase17   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xbase18   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xbase19   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xbase20   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xbase21   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xbase22   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xbase23   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xbase24   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xbase25   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xbase26   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xbase27   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xbase28   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xbase29   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xbase30   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xbase31   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
 
 * Always-on switch, so the base leg sees the drop of every bit leg
 xswitchb  out   vdd   legb  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  m=32  $ 0.42 um per unit, as the bit legs
@@ -88,7 +91,7 @@ xswitchb  out   vdd   legb  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1
 * Bit 0, 1 unit
 * ---------------------------------------------------------------------------
 
-xleg0_0   leg0  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58  $ unit, as the diode
+xleg0_0   leg0  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58  $ unit, as the diode
 
 * Steer to out when the bit is 1, else to vdd, so the leg never stops
 xon0      out   d0    leg0  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  m=1   $ 0.42 um per unit
@@ -98,8 +101,8 @@ xoff0     vdd   d0b   leg0  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1
 * Bit 1, 2 units
 * ---------------------------------------------------------------------------
 
-xleg1_0   leg1  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58  $ unit, as the diode
-xleg1_1   leg1  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
+xleg1_0   leg1  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58  $ unit, as the diode
+xleg1_1   leg1  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
 
 * Steer to out when the bit is 1, else to vdd, so the leg never stops
 xon1      out   d1    leg1  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  m=2   $ 0.42 um per unit
@@ -109,10 +112,10 @@ xoff1     vdd   d1b   leg1  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1
 * Bit 2, 4 units
 * ---------------------------------------------------------------------------
 
-xleg2_0   leg2  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58  $ unit, as the diode
-xleg2_1   leg2  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg2_2   leg2  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg2_3   leg2  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
+xleg2_0   leg2  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58  $ unit, as the diode
+xleg2_1   leg2  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg2_2   leg2  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg2_3   leg2  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
 
 * Steer to out when the bit is 1, else to vdd, so the leg never stops
 xon2      out   d2    leg2  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  m=4   $ 0.42 um per unit
@@ -122,14 +125,14 @@ xoff2     vdd   d2b   leg2  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1
 * Bit 3, 8 units
 * ---------------------------------------------------------------------------
 
-xleg3_0   leg3  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58  $ unit, as the diode
-xleg3_1   leg3  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg3_2   leg3  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg3_3   leg3  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg3_4   leg3  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg3_5   leg3  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg3_6   leg3  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg3_7   leg3  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
+xleg3_0   leg3  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58  $ unit, as the diode
+xleg3_1   leg3  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg3_2   leg3  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg3_3   leg3  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg3_4   leg3  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg3_5   leg3  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg3_6   leg3  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg3_7   leg3  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
 
 * Steer to out when the bit is 1, else to vdd, so the leg never stops
 xon3      out   d3    leg3  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  m=8   $ 0.42 um per unit
@@ -139,22 +142,22 @@ xoff3     vdd   d3b   leg3  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1
 * Bit 4, 16 units
 * ---------------------------------------------------------------------------
 
-xleg4_0   leg4  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58  $ unit, as the diode
-xleg4_1   leg4  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg4_2   leg4  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg4_3   leg4  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg4_4   leg4  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg4_5   leg4  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg4_6   leg4  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg4_7   leg4  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg4_8   leg4  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg4_9   leg4  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg4_10  leg4  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg4_11  leg4  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg4_12  leg4  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg4_13  leg4  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg4_14  leg4  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg4_15  leg4  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
+xleg4_0   leg4  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58  $ unit, as the diode
+xleg4_1   leg4  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg4_2   leg4  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg4_3   leg4  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg4_4   leg4  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg4_5   leg4  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg4_6   leg4  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg4_7   leg4  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg4_8   leg4  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg4_9   leg4  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg4_10  leg4  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg4_11  leg4  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg4_12  leg4  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg4_13  leg4  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg4_14  leg4  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg4_15  leg4  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
 
 * Steer to out when the bit is 1, else to vdd, so the leg never stops
 xon4      out   d4    leg4  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  m=16  $ 0.42 um per unit
@@ -164,38 +167,38 @@ xoff4     vdd   d4b   leg4  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1
 * Bit 5, 32 units
 * ---------------------------------------------------------------------------
 
-xleg5_0   leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58  $ unit, as the diode
-xleg5_1   leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg5_2   leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg5_3   leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg5_4   leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg5_5   leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg5_6   leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg5_7   leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg5_8   leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg5_9   leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg5_10  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg5_11  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg5_12  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg5_13  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg5_14  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg5_15  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg5_16  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg5_17  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg5_18  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg5_19  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg5_20  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg5_21  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg5_22  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg5_23  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg5_24  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg5_25  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg5_26  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg5_27  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg5_28  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg5_29  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg5_30  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
-xleg5_31  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=0.5   l=4     ad=0.145   as=0.145   pd=1.58  ps=1.58
+xleg5_0   leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58  $ unit, as the diode
+xleg5_1   leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg5_2   leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg5_3   leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg5_4   leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg5_5   leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg5_6   leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg5_7   leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg5_8   leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg5_9   leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg5_10  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg5_11  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg5_12  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg5_13  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg5_14  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg5_15  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg5_16  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg5_17  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg5_18  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg5_19  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg5_20  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg5_21  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg5_22  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg5_23  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg5_24  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg5_25  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg5_26  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg5_27  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg5_28  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg5_29  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg5_30  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
+xleg5_31  leg5  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
 
 * Steer to out when the bit is 1, else to vdd, so the leg never stops
 xon5      out   d5    leg5  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  m=32  $ 0.42 um per unit

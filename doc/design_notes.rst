@@ -228,3 +228,112 @@ and fails on a second.
 The core added 2 fF on the mux output and on the fine line output, which
 coarse_mux and fine_line already load with their own wire estimates. The
 core's two capacitors were removed.
+
+5 Drawn fine section
+====================
+
+Figures in this section come from the extracted fine section
+(``signoff run signoff/fine_line.toml`` and ``signoff sim`` of the fine and
+fine_mc benches on the extracted netlist), unless a note says otherwise.
+
+5.1 Fine step over the limit once drawn
+---------------------------------------
+
+The extracted wiring is about 2.1 fF on each unit output, against the 0.5 fF
+estimated, and 1.2 fF on the inner node, where none was estimated. With the
+0.55 um fixed pull-up share the step grew to 1.88 ps at tt, 1.20 ps at fast
+and 5.03 ps at slow_cold (fine_mc, unit 15, no mismatch), above the 4 ps
+limit. A 0.8 um share gave 3.62 and 0.96 ps at slow_cold and fast, and 1.1 um
+gave 2.74 and 0.78 ps. Fix: the fixed share is 1.0 um, the same bin as the
+tunable device. The median step is then 1.17, 0.87 and 2.97 ps at tt, fast and
+slow_cold.
+
+5.2 Resolution window shorter than the extracted delay
+------------------------------------------------------
+
+The benches resolve each trigger at tight tolerances in a window of 3.6 ns
+(design notes 2.2). The extracted line at slow_cold took 3.65 ns, so the
+output edge fell outside the window, the steps scattered from -2.3 to
+10.8 ps and the repeat of code 32 moved by 0.70 ps. Fix: the window is 4.6 ns
+in fine, fine_mc and fbb_recovery. The delay at code 0 at slow_cold is
+3.30 ns.
+
+5.3 First DRC pass of the row
+-----------------------------
+
+The first drawn row broke four rules: n-tap to PMOS diffusion 0.25 um against
+the 0.27 um of difftap.3, resistor implant spacing 0.73 um at a 2.0 um pitch
+against the 0.84 um of rpm.2, tap contacts too near the strip ends (licon.7),
+and the divider's vfbb drop too close to the first slot's drop on metal 2
+(m2.2, via2.2). Fix: the n-tap strip moved up by 0.03 um, the resistors sit
+at a 2.2 um pitch, contacts keep 0.2 um from the strip ends, and the divider
+drop moved left.
+
+5.4 KLU in the fine bench
+-------------------------
+
+``option klu`` ran the fine bench at tt in 413 s against 473 s with the
+default solver, with the same median step (1.1653 ps), but single steps moved
+by up to 0.015 ps, more than the 0.01 ps that the bench resolves. The fine
+benches keep the default solver.
+
+6 Coarse steps under mismatch and DAC range
+===========================================
+
+Figures in this section come from the schematic, through the tap_steps and
+dac_range benches (``signoff sim``, fixed seeds 1 to 10), unless a note says
+otherwise. Trial sizings ran taps 0 to 7 only.
+
+6.1 Tap buffer load and the code window
+---------------------------------------
+
+The first cut had a kit inverter on every tap, and a 4 times kit tap buffer
+was tried against the mux skew. It added 3 um of gate to every chain node,
+the unstarved share rose, and at slow_cold the span at code 63 with 36 uA
+went from 3.27 to 3.48 ns (dac_range), so 23 % more starve current would have
+been needed. Fix: a skewed tap buffer (NMOS 1.23 um, PMOS 0.42 um) that keeps
+the kit input load and pulls the trigger edge down 1.9 times harder.
+
+6.2 Transmission gates behind a weak tap buffer
+-----------------------------------------------
+
+With kit-size gates one sample at tt gave steps of 87.7 to 118.4 ps. Gates at
+4 times kit and buffers at 5 times kit gave a step sigma of 4.2 ps at tt and
+6.2 ps at slow_cold, mostly in the mux path (4.3 ps against 0.9 ps for the
+chain). Gates at 8 times kit raised the mux-path sigma at slow_cold to 7.0 ps,
+because the tap buffer then drives more diffusion. Fix: a rebuffer after
+level 1, so each tap buffer drives one gate level alone (mux-path sigma 3.0
+to 3.2 ps at slow_cold).
+
+6.3 Step from tap 15 to 16
+--------------------------
+
+With rebuffers after levels 1 and 3, one sample at slow_cold read 73.2 ps
+from tap 15 to 16, the step that crosses every level of two paths. Fix:
+levels 2 to 5 and the rebuffers after level 3 are two cells in parallel, each
+with its own mismatch draw. The smallest step is then 80.9 ps and the largest
+122.2 ps at slow_cold (sample 5, tap 25 to 26), against 120 ps. The gates
+sit near threshold at mid-rail at slow_cold, so larger gates do not close the
+last 2 ps; the next route is a mux leaf of tri-state inverters with no
+transmission gate behind the tap buffer. Row tap_step_high stays unmet and
+listed.
+
+6.4 DAC units in weak inversion
+-------------------------------
+
+Units of w = 0.5 um and l = 4 um at 1.25 uA ran in weak inversion and set a
+bias sigma of about 3 % at tt: the span at code 0 with 44 uA had a sigma of
+71.5 ps. The same DAC reached 0.42 LSB of carry DNL in one of 10 samples
+(dac_dnl, mean plus 3 sigma 0.53 LSB against 0.25). Fix: units of w = 1 um and
+l = 8 um, a master of twice the area, and a copy of 3.35 times the master,
+which centres the code window with about 5 % of current spare at both ends
+for a reference of 36 to 44 uA. The span sigma is 22.3 ps at code 0 and
+7.9 ps at code 63, about 1 % of current, and the tt code moves from 18 to 12.
+
+6.5 Simulator settings of tap_steps
+-----------------------------------
+
+A truncation tolerance of 7 moved one tap delay by 12 ps against trtol = 1,
+and one long pulse-train run took 8.4 minutes against about 4 minutes for a
+run per tap from the operating point with KLU. tap_steps runs one launch per
+tap at trtol = 1.

@@ -1,0 +1,149 @@
+Alchron coarse line span at both ends of the DAC range
+* ---------------------------------------------------------------------------
+* dac_range.sp    span at code 63, 36 uA and code 0, 44 uA
+* ---------------------------------------------------------------------------
+* The first run takes the top code with the reference 10 % low, the second
+* the bottom code with it 10 % high. Calibration holds the span at 3.2 ns
+* only if the first span lies below it and the second above it.
+
+.include "$ROOT/cells/coarse_line.spice"
+
+.param code     = 63
+.param iref_dc  = 36u
+
+* ---------------------------------------------------------------------------
+* Bench timing
+* ---------------------------------------------------------------------------
+
+.param edge     = 30p
+.param launch   = 2n
+.param width    = 20n
+
+* DAC bits of code
+.param bit5 = {floor(code/32)}
+.param bit4 = {floor(code/16) - 2*floor(code/32)}
+.param bit3 = {floor(code/8)  - 2*floor(code/16)}
+.param bit2 = {floor(code/4)  - 2*floor(code/8)}
+.param bit1 = {floor(code/2)  - 2*floor(code/4)}
+.param bit0 = {code           - 2*floor(code/2)}
+
+* ---------------------------------------------------------------------------
+* Supplies
+* ---------------------------------------------------------------------------
+
+* Bench drivers run from their own rail, so vdd carries the block alone.
+vdd        vdd     0  {vdd}
+vbench     vbench  0  {vdd}
+
+.include "$ROOT/benches/bench_inverter.spice"
+
+* ---------------------------------------------------------------------------
+* Bias
+* ---------------------------------------------------------------------------
+
+* Reference current from the supply, with a 1 MOhm source resistance
+iiref      vdd     iref  {iref_dc}
+riref      vdd     iref  1meg
+
+* Sources drive bench inverters, so they are written inverted.
+vbit5      nd5  0  {vdd*(1-bit5)}
+vbit4      nd4  0  {vdd*(1-bit4)}
+vbit3      nd3  0  {vdd*(1-bit3)}
+vbit2      nd2  0  {vdd*(1-bit2)}
+vbit1      nd1  0  {vdd*(1-bit1)}
+vbit0      nd0  0  {vdd*(1-bit0)}
+xbit5      nd5  d5  vbench 0  bench_inverter
+xbit4      nd4  d4  vbench 0  bench_inverter
+xbit3      nd3  d3  vbench 0  bench_inverter
+xbit2      nd2  d2  vbench 0  bench_inverter
+xbit1      nd1  d1  vbench 0  bench_inverter
+xbit0      nd0  d0  vbench 0  bench_inverter
+
+xdac       iref d5 d4 d3 d2 d1 d0 vbp vdd 0  starve_dac
+xmirror    vbp  vbn  vdd 0                    starve_mirror
+
+* vbn runs along the chain, about 400 um; vbp stays beside the DAC
+cwire_vbp  vbp  0  5f
+cwire_vbn  vbn  0  40f
+
+* Copy of cell 0 in the detector clock branch, idle here
+xpdcell    0      pd_t0  vbp vbn vdd 0  coarse_cell
+xpdload    pd_t0         vbp vbn vdd 0  coarse_load
+xpdtap     pd_t0  pd_clk vdd 0          tap_buffer
+
+* ---------------------------------------------------------------------------
+* Device under test
+* ---------------------------------------------------------------------------
+
+* Launch: 30 ps source into a kit inverter pair
+vlaunch    launch_source 0  pulse(0 {vdd} {launch} {edge} {edge} {width} {3*width})
+xlaunch1   launch_source launch_b  vbench 0  bench_inverter
+xlaunch2   launch_b      line_in   vbench 0  bench_inverter
+
+xline line_in
++ tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13
++ tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25
++ tap26 tap27 tap28 tap29 tap30 tap31 tap32
++ vbp vbn vdd 0
++ coarse_line
+
+* ---------------------------------------------------------------------------
+* Loads
+* ---------------------------------------------------------------------------
+
+* Mux leaf on tap0 to tap31: gate diffusion of one leaf and 3 fF of wire
+cmux0   tap0   0  5f
+cmux1   tap1   0  5f
+cmux2   tap2   0  5f
+cmux3   tap3   0  5f
+cmux4   tap4   0  5f
+cmux5   tap5   0  5f
+cmux6   tap6   0  5f
+cmux7   tap7   0  5f
+cmux8   tap8   0  5f
+cmux9   tap9   0  5f
+cmux10  tap10  0  5f
+cmux11  tap11  0  5f
+cmux12  tap12  0  5f
+cmux13  tap13  0  5f
+cmux14  tap14  0  5f
+cmux15  tap15  0  5f
+cmux16  tap16  0  5f
+cmux17  tap17  0  5f
+cmux18  tap18  0  5f
+cmux19  tap19  0  5f
+cmux20  tap20  0  5f
+cmux21  tap21  0  5f
+cmux22  tap22  0  5f
+cmux23  tap23  0  5f
+cmux24  tap24  0  5f
+cmux25  tap25  0  5f
+cmux26  tap26  0  5f
+cmux27  tap27  0  5f
+cmux28  tap28  0  5f
+cmux29  tap29  0  5f
+cmux30  tap30  0  5f
+cmux31  tap31  0  5f
+
+* Detector input on tap32: one kit NAND2 input
+xpdin      tap32 vdd pd_in vdd 0  nand2
+cpdin      pd_in 0  2f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save v(vdd) v(vbp) v(xdac.leg5) v(xline.t0) v(xline.t32)
+* Top code, reference low
+tran 5p 10n
+wrdata dac_range_top.txt v(vdd) v(vbp) v(xdac.leg5) v(xline.t0) v(xline.t32)
+* Bottom code, reference high
+alterparam code = 0
+alterparam iref_dc = 44u
+reset
+tran 5p 10n
+wrdata dac_range_bottom.txt v(vdd) v(vbp) v(xdac.leg5) v(xline.t0) v(xline.t32)
+.endc
+
+.end
