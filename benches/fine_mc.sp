@@ -18,7 +18,10 @@ vdd    vdd   0  {vdd}
 * Trigger path
 * ---------------------------------------------------------------------------
 * A kit inverter and the mux output driver feed the line, as in the core.
-vtrig  trig  0  pulse(0 {vdd} 5n 30p 30p 3n 105n)
+* Trigger 300 ns after the start: in 6 of 30 samples the operating point came
+* out of dynamic gmin stepping in a state that relaxes with about 26 ns, and
+* moved the first delay by 30 ps at 5 ns and by 0.8 ps at 100 ns.
+vtrig  trig  0  pulse(0 {vdd} 300n 30p 30p 3n 105n)
 xsource  trig trig_b vdd 0 bench_inverter
 xdrive   trig_b line_in vdd 0 mux_buffer
 cw_in    line_in 0 5f     $ wire 50 um from the mux
@@ -41,7 +44,7 @@ ven    en_src 0 {vdd}
 ren    en_src en 2k
 vbiased  fs_on    0  {vdd}
 vidle    fs_off   0  0
-vstep    fs_step  0  pulse(0 {vdd} 10n 30p 30p 1u 2u)
+vstep    fs_step  0  pulse(0 {vdd} 305n 30p 30p 1u 2u)
 rf0   fs_on    f0   2k
 rf1   fs_on    f1   2k
 rf2   fs_on    f2   2k
@@ -84,7 +87,7 @@ rf31  fs_off   f31  2k
 * or takes twice as long. Keep the window longer than the line's delay (3.3 ns
 * extracted at slow_cold): edges outside it moved steps by up to 7 ps.
 .options reltol=1e-3 trtol=7
-.param finish = 116n
+.param finish = 411n
 .csparam finish = {finish}
 .tran 10p {finish} 0 1n
 
@@ -93,7 +96,7 @@ set num_threads=1
 save v(line_in) v(trig_out) v(vdd)
 
 * Tolerance windows
-compose starts values 5e-9 110e-9
+compose starts values 300e-9 405e-9
 let opens = starts - 100e-12
 let shuts = opens + 4.6e-9
 let trigger = 0

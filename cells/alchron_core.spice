@@ -36,8 +36,10 @@ cwire_vbn  vbn        vss  40f
 * ---------------------------------------------------------------------------
 
 * Copy the select, the launch delay, cell 0 and its tap buffer into the clock
-* branch, so that the search sets t0 to t32 alone against the period.
-xpdselect  vss ref_pd vdd pd_select_out vdd vss              input_select
+* branch, so that the search sets t0 to t32 alone against the period. The
+* copy selects the reference only while pd_en is high, so the branch stops
+* after the search and saves about 0.1 mW at 312.5 MHz.
+xpdselect  vss ref_pd pd_en pd_select_out vdd vss            input_select
 xpdlaunch  pd_select_out pd_launch_out vdd vss               launch_delay
 xpdcell    pd_launch_out pd_t0 vbp vbn vdd vss               coarse_cell
 xpdload    pd_t0 vbp vbn vdd vss                             coarse_load

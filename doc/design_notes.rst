@@ -337,3 +337,26 @@ A truncation tolerance of 7 moved one tap delay by 12 ps against trtol = 1,
 and one long pulse-train run took 8.4 minutes against about 4 minutes for a
 run per tap from the operating point with KLU. tap_steps runs one launch per
 tap at trtol = 1.
+
+6.6 Power after the mux resize
+------------------------------
+
+The larger mux took the power at a 100 MHz trigger rate from 1.67 to
+2.031 mW at tt (top, first CI run of this landing), above the 2 mW limit. The
+detector clock branch (select copy, launch delay copy, cell 0 copy and its tap
+buffer) ran at 312.5 MHz in operation, although its detector was gated off.
+Fix: the branch's select copy takes pd_en as its select, so the branch
+carries the reference only during the search and idles low after it. Power
+is 1.937 mW at tt with the same span (3.1943 ns) and code (12) (top, tt).
+
+6.7 Operating point of the fine mismatch bench
+----------------------------------------------
+
+In 6 of 30 samples the operating point of fine_mc came out of dynamic gmin
+stepping, where the other samples took true gmin stepping, in a state that
+relaxed with about 26 ns. With the first trigger 5 ns after the start those
+samples read steps of -30.5 to -31.5 ps, and the sigma of 30 samples was
+13.06 ps (first CI run of this landing); with the trigger at 100 ns they read
+0.29 to 0.41 ps. Fix: the first trigger comes 300 ns after the start. The 30
+samples then read 1.06 to 1.29 ps with a sigma of 0.053 ps (fine_mc, tt,
+extracted fine section).

@@ -10,11 +10,12 @@ Alchron design review
 ==========
 
 The plan was reviewed before design work, and a second review of the plan
-followed. The first review found R1 to R11, the second R12 to R15. The
-following table gives each failing case, its severity, the fix, and the test
-or run that covers it with its result in this landing. Results are from
-schematic runs; "CI" means the ``signoff run`` of ``.ci/run`` at the corners
-tt, slow, slow_cold and fast.
+followed. The first review found R1 to R11, the second R12 to R15, and a
+review of the first landed circuit R16 to R19. The following table gives each
+failing case, its severity, the fix, and the test or run that covers it with
+its result. Results are from schematic runs, except for the fine section,
+which is drawn and judged on its extracted netlist. "CI" means the
+``signoff run`` of ``.ci/run`` at the corners tt, slow, slow_cold and fast.
 
 .. list-table::
    :header-rows: 1
@@ -100,41 +101,143 @@ tt, slow, slow_cold and fast.
      - Moderate
      - The coarse code may change only 4 ns or more after trig falls, when every tap is low at every corner.
      - steps changes the code from 0 to 31 4 ns after trig falls and counts trig_out rises (row code_change): no extra rise at any of the four corners (CI, schematic).
+   * - R16
+     - The coarse step rows are judged without mismatch, with nominal extremes of 96.0 and 111.9 ps at slow_cold. The mux showed 13 to 24 ps of tap-to-output skew over 10 mismatch samples at tt, and a step from tap k to k + 1 crosses two independent tap buffers and leaf gates, so a step can exceed 120 ps.
+     - Serious
+     - A skewed tap buffer at the kit input load, gates at 4 times kit, buffers at 5 times kit, a rebuffer after level 1, and levels 2 to 5 as two parallel cells (design notes 6.1 to 6.3).
+     - tap_steps (chain, tap buffers and mux at each corner's code, steps scaled to span / 32), 10 samples at tt and slow_cold (rows tap_step_low, tap_step_high): tap_step_low met, smallest step 88.1 ps at tt and 80.9 ps at slow_cold; tap_step_high met at tt (112.0 ps) and missed at slow_cold, 122.2 ps in sample 5 (tap 25 to 26) against 120 ps (CI, schematic). The row stays unmet and listed after six recorded sizings (design notes 6.1 to 6.3). The nominal steps of steps (rows coarse_step_low and coarse_step_high) are 95.3 to 104.1 ps over the four corners (CI, schematic).
+   * - R17
+     - Calibration ended at code 60 of 63 at slow_cold. A reference 3 % low, 2 % of diode mismatch or a droop of tens of millivolts leaves the search at 63 with cal_fail high.
+     - Serious
+     - DAC units of w = 1 um, l = 8 um (bias sigma from about 3 % to 1 %), and a mirror copy of 3.35 times the master, which leaves about 5 % of current spare at both ends with a reference of 36 to 44 uA (design notes 6.4).
+     - dac_range at every corner and with 10 samples at tt (rows dac_range_top, dac_range_bottom and their mismatch rows): span at code 63 with 36 uA 2.07 ns (fast) to 3.14 ns (slow_cold), and at code 0 with 44 uA 3.30 ns (fast) to 4.62 ns (slow_cold), met at every corner; 10 samples at tt 2.420 to 2.444 ns and 3.559 to 3.630 ns (sigma 7.9 and 22.3 ps), met (CI, schematic). About 5.7 % of current is spare at slow_cold and 5.2 % at fast, 5.8 and 4.3 sigma of the bias current measured at tt (the sigma was simulated at tt only). Final codes of top 12, 39, 48 and 5 at tt, slow, slow_cold and fast (CI, schematic). mirror_settle stays within 12.8 ns at every crossing (10.1 ns or less, make crossings).
+   * - R18
+     - out_en rose with cal_done whatever the gate input held, so a trigger in flight when out_en rose gave a trig_out rise at cal_done, and a reset in operation could cut a pulse to a runt.
+     - Moderate
+     - out_gate passes out_en through a latch that is open only while its input is low, so out_en changes only between pulses. Reset in operation is asserted only while trig is low (README rules table).
+     - top adds a 5 ns trigger at 143.7 ns, after sel_ref switches, whose pulse is at out_gate when out_en rises; the bench fails unless out_en rises inside that pulse (early_margin_ns). out_en rises 1.80, 0.55, 0.45 and 2.55 ns inside that pulse at tt, slow, slow_cold and fast, and row early_output counts no trig_out rise before the first trigger after calibration at any corner (CI, schematic).
+   * - R19
+     - CI took 42 to 53 minutes against its aim of 30, before the drawn block's configuration was added.
+     - Moderate
+     - top and steps use the KLU solver; the fine benches keep the default solver; the two configurations run side by side.
+     - Run times in section 2. CI took 49 minutes on the first clean-clone run of this landing, against the aim of 30 (section 2).
 
 2 Run times
 ===========
 
-The following table gives the run time of each bench at the fast corner and of
-the whole CI run (R8).
-
-The bench times are wall-clock times of two CI runs on this machine of eight
-cores, with the four corners and the benches sharing the cores; the second
-run was about 20 % slower throughout. fine_mc runs at tt only.
+The following table gives the wall-clock time of each bench in the first
+clean-clone CI run of this landing, on this machine of eight cores, with the
+benches sharing the cores (R8, R19). The solver comparison ran top and steps
+at tt twice on the same deck, side by side.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 60
+   :widths: 18 32 50
 
    * - Bench
      - Time
      - Content
    * - top
-     - 31 and 37 min
-     - 261 ns whole circuit at a 10 ps step limit, logic under d_cosim
+     - 16 to 21 min a corner
+     - 261 ns whole circuit at a 10 ps step limit, logic under d_cosim, KLU. At tt the default solver took 1,528 s and KLU 1,002 s, with equal figures (span 3.1916 ns, code 18, power 1.6726 mW).
    * - steps
-     - 43 and 52 min
-     - six trim runs at 10 ps, then the delay path at 20 ps
+     - 18 to 23 min a corner
+     - six or seven trim runs at 10 ps, then the delay path at 20 ps, KLU. At tt the default solver took 2,123 s and KLU 1,317 s; the smallest step moved by 0.05 ps and every other figure was equal.
    * - fine
-     - 7.1 and 9.2 min
-     - codes 0 to 32, each held 100 ns
+     - 4 to 6 min a corner (8 min in fine_line.toml)
+     - codes 0 to 32 on the extracted fine section, default solver: KLU was 13 % faster but moved single steps by 0.015 ps (design notes 5.4)
    * - fine_mc
-     - 31 and 40 s a sample, 6.3 and 7.3 min for 30
-     - two triggers, one unit in the middle of fine_line
+     - 22 s a sample, 30 samples
+     - two triggers, one unit in the middle of the extracted fine section
+   * - tap_steps
+     - about 4 min a sample, 20 samples
+     - 32 tap runs from the operating point, KLU
+   * - dac_range
+     - 44 s a run, 14 runs
+     - spans at codes 63 and 0
    * - CI, whole
-     - 44 and 53 min
-     - unit tests, then ``signoff run`` (spec check 2,598 s in the first run)
+     - 49 min
+     - unit tests, layout, then both configurations side by side (whole-circuit spec check 2,883 s)
 
-steps at fast is the longest bench, and it sets the CI time. CI exceeds its
-aim of 30 minutes by 14 to 23 minutes. The steps run at fast came within 8
-minutes of its 60-minute time-out in the second run, so top and steps now
-have a 90-minute time-out.
+KLU cut top and steps by about 35 %, but the benches of this landing
+(tap_steps alone takes about 84 minutes of one core) bring the simulation to
+about 300 core-minutes, against the 240 that eight cores give in 30 minutes.
+CI therefore misses its aim by about 10 to 19 minutes. The configurations
+now run side by side with every core given to the whole circuit, which
+removes the idle cores of the first run. Further cuts need shorter benches
+(for example fewer taps in tap_steps per run), not fewer corners or samples.
+
+3 Span error budget
+===================
+
+The search leaves a one-sided error of up to one span step, which the DAC DNL
+widens, and the detector offset and the branch mismatch shift the span
+directly. The following table composes the worst case from measured figures
+at each corner's final code (schematic). The span step comes from line_span at
+the codes either side of the final code. The DNL (mean 0.076 LSB, sigma 0.051
+LSB), the detector offset (sigma 2.43 ps, mean -1.79 ps) and the branch
+mismatch (launch offset sigma 4.99 ps, mean -3.14 ps) come from 10 samples at
+tt (``make mismatch``) and are applied unchanged at the other corners. The
+worst case is (1 + DNL mean + 3 sigma) steps, plus the magnitude of the summed
+means, plus the detector and branch 3 sigma added in quadrature (16.7 ps).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Term, ps
+     - tt (12)
+     - slow (39)
+     - slow_cold (48)
+     - fast (5)
+   * - Span step at the final code (line_span)
+     - 34.3
+     - 9.2
+     - 12.6
+     - 49.3
+   * - Search quantisation with DNL, 1.229 steps
+     - 42.2
+     - 11.3
+     - 15.5
+     - 60.6
+   * - Summed means of detector and branch
+     - 4.9
+     - 4.9
+     - 4.9
+     - 4.9
+   * - Detector and branch, 3 sigma in quadrature
+     - 16.7
+     - 16.7
+     - 16.7
+     - 16.7
+   * - Worst case, against 96 ps
+     - 63.8
+     - 32.9
+     - 37.1
+     - 82.2
+   * - Span error of top in CI
+     - -5.7
+     - +4.0
+     - +6.4
+     - -7.7
+
+The plan's formula for one step, span / (32 + code), gives 72.7 ps at tt and
+86.5 ps at fast and a worst case above 96 ps there. It assumes a fully starved
+span; about 58 % of the cell delay is unstarved, so the measured step is 1.9 to
+4.9 times smaller. The branch mismatch alone exceeds its plan budget (3 sigma
+15.0 ps against 10 ps) and is listed in signoff/pending.
+
+4 Crossings and block mismatch
+==============================
+
+``make crossings`` runs every block bench at the crossings of
+``char/characterise.toml``, and ``make mismatch`` the detector, front end,
+mirror and DAC benches with 10 samples at tt. Their generated summaries are
+``doc/runs/crossings.txt`` and ``doc/runs/mismatch.txt``. Every block holds
+its row or plan budget at every crossing except fbb_recovery, whose error 100
+ns after a 0 to 32 fine code jump is 0.195 steps at tt with high passives and
+0.151 steps at ss, 125 C with low passives, against 0.1 step (extracted fine
+section); it is listed in signoff/pending. The calibrating code at ff, -40 C
+with high passives is 2.8 (cell_current), the lowest of all crossings. Under
+mismatch the DAC's worst carry DNL is 0.19 LSB (mean plus 3 sigma 0.229 LSB,
+against 0.25) and the mirror gain sigma is 1.1 %.

@@ -60,51 +60,68 @@ pulse, and a fine change moves charge into the forward-bias reference.
 ## 3 Results
 
 The following table gives the specification's rows and the project's own rows
-with the figures of the CI run of 2026-12-20 (`signoff run
-signoff/alchron.toml` at tt, slow, slow_cold and fast, which ended SIGNOFF
-OPEN). Every figure comes from the schematic (the kit's models with estimated
-junction areas and wire loads); nothing is drawn or extracted yet. A range
-gives the least and greatest of the four corners, and the worst corner is
-named.
+with the figures of the clean-clone CI runs of 2026-12-21 (`signoff run
+signoff/alchron.toml` at tt, slow, slow_cold and fast). The fine section is
+drawn, and its rows are judged on the extracted netlist (C only). Every other
+figure comes from the schematic (the kit's models with estimated junction
+areas and wire loads). A range gives the least and greatest of the four
+corners, and the worst corner is named. The drawn fine section passes its own
+configuration, `signoff/fine_line.toml` (DRC, LVS and fine_median at tt,
+slow_cold and fast), with SIGNOFF PASS.
 
-| Row | Limit | Result | Worst corner | Status |
-|---|---|---|---|---|
-| Calibrated span, tt (function_typical) | 3.104 to 3.296 ns | 3.192 ns, code 18 | tt | met |
-| Calibrated span, every corner (span) | 3.104 to 3.296 ns | 3.187 to 3.203 ns | fast | met |
-| Calibration time (cal_time) | at most 200 ns | 141.4 ns | all alike | met |
-| Smallest coarse step (coarse_step_low) | at least 80 ps | 96.0 ps | slow_cold | met |
-| Largest coarse step (coarse_step_high) | at most 120 ps | 111.9 ps | slow_cold | met |
-| Power at 100 MHz, tt (power) | at most 2 mW | 1.67 mW | tt | met |
-| Median fine step (fine_median) | 0.5 to 4 ps | 0.76 to 3.21 ps | fast | met |
-| Smallest fine step (fine_monotonic) | at least 0.01 ps | 0.74 ps | fast | met |
-| Fine step sigma, 30 samples (fine_sigma) | at most 0.5 ps | 0.048 ps | tt | met |
-| Fine range over largest coarse step (fine_cover, stretch) | at least 1 | 0.26 to 1.04 | fast | unmet, pending |
-| Delay moved by a 50 mV supply step (supply_step, stretch) | at most 15 ps | 127 to 501 ps | slow_cold | unmet, pending |
-| trig_out rises before the first trigger (early_output) | 0 | 0 | all alike | met |
-| Triggers without exactly one output (every_trigger) | 0 | 0 | all alike | met |
-| Calibration at code 0 or 63 (cal_flag) | 0 | 0, codes 10 to 60 | all alike | met |
-| Fine code 32 on the path at tap 31 (fine_on_path) | at least 0.32 ps | 26.3 to 116.9 ps | fast | met |
-| Extra outputs after a 0 to 31 code change (code_change) | 0 | 0 | all alike | met |
-| Model, logic bench, reset test, flow timing (7 rows) | as specified | not built yet | | pending |
+| Row | Limit | Result | Netlist | Worst corner | Status |
+|---|---|---|---|---|---|
+| Calibrated span, tt (function_typical) | 3.104 to 3.296 ns | 3.194 ns, code 12 | schematic | tt | met |
+| Calibrated span, every corner (span) | 3.104 to 3.296 ns | 3.192 to 3.206 ns | schematic | fast | met |
+| Calibration time (cal_time) | at most 200 ns | 141.4 ns | schematic | all alike | met |
+| Smallest coarse step (coarse_step_low) | at least 80 ps | 95.3 ps | schematic | tt | met |
+| Largest coarse step (coarse_step_high) | at most 120 ps | 104.1 ps | schematic | tt | met |
+| Power at 100 MHz, tt (power) | at most 2 mW | 1.94 mW | schematic | tt | met |
+| Median fine step (fine_median) | 0.5 to 4 ps | 0.88 to 2.99 ps | extracted | fast | met |
+| Smallest fine step (fine_monotonic) | at least 0.01 ps | 0.82 ps | extracted | fast | met |
+| Fine step sigma, 30 samples (fine_sigma) | at most 0.5 ps | 0.053 ps | extracted | tt | met |
+| Fine range over largest coarse step (fine_cover, stretch) | at least 1 | 0.28 to 0.91 | extracted fine section | fast | unmet, pending |
+| Delay moved by a 50 mV supply step (supply_step, stretch) | at most 15 ps | 142 to 559 ps | extracted fine section | slow_cold | unmet, pending |
+| trig_out rises before the first trigger after calibration (early_output) | 0 | 0 | schematic | all alike | met |
+| Triggers without exactly one output (every_trigger) | 0 | 0 | schematic | all alike | met |
+| Calibration at code 0 or 63 (cal_flag) | 0 | 0, codes 5 to 48 | schematic | all alike | met |
+| Fine code 32 on the path at tap 31 (fine_on_path) | at least 0.32 ps | 29.0 to 94.6 ps | extracted fine section | fast | met |
+| Extra outputs after a 0 to 31 code change (code_change) | 0 | 0 | schematic | all alike | met |
+| Smallest step under mismatch, tt and slow_cold (tap_step_low) | at least 80 ps | 80.9 ps | schematic, 10 samples | slow_cold | met |
+| Largest step under mismatch, tt and slow_cold (tap_step_high) | at most 120 ps | 122.2 ps (tt 112.0 ps) | schematic, 10 samples | slow_cold | unmet, pending |
+| Span at code 63 with 36 uA (dac_range_top) | below 3.2 ns | 2.07 to 3.14 ns | schematic | slow_cold | met |
+| Span at code 0 with 44 uA (dac_range_bottom) | above 3.2 ns | 3.30 to 4.62 ns | schematic | fast | met |
+| The same, 10 samples at tt (two mismatch rows) | below and above 3.2 ns | 2.420 to 2.444 and 3.559 to 3.630 ns | schematic | tt | met |
+| Model, logic bench, reset test, flow timing (7 rows) | as specified | not built yet | | | pending |
+
+The final DAC codes of top are 12, 39, 48 and 5 at tt, slow, slow_cold and
+fast. The rows that use the path through the fine section (fine_cover,
+supply_step, fine_on_path) simulate the extracted fine section with the
+rest of the circuit on its schematic.
 
 ## 4 Quick start
 
-Two commands do all the set-up on a fresh machine of this kind (they install
-the Python packages of `requirements.txt` and compile the RTL):
+Three commands do all the set-up on a fresh machine of this kind (they
+install the Python packages of `requirements.txt`, compile the RTL and draw
+the fine section):
 
+    make layout       # build/gds/fine_line.gds and doc/fine_line_layout.png, with $PYTHON_EXE
     make calibrate    # whole-circuit calibration at tt: prints span, final code, calibration time
     make test         # unit tests of the bench measurements
 
-`make calibrate` runs the whole circuit (about 1,000 transistors and the
-search logic under ngspice's d_cosim with Icarus) for 261 ns and takes about
-30 to 35 minutes on one core.
+`make layout` needs a Python with the klayout module (`$PYTHON_EXE`, by
+default `python3`). `make calibrate` runs the whole circuit (every block as
+transistors and the search logic under ngspice's d_cosim with Icarus) for
+261 ns and takes about 17 minutes on one core with the KLU solver.
 
 ## 5 Sign-off
 
 The project needs the `signoff` command, which judges every row of the
 specification at the corners tt, slow, slow_cold and fast. Only a last line
-of SIGNOFF PASS is signed off. `make signoff` runs it, and `.ci/run` runs the
-whole check on a clean clone. Items not met yet stand in `signoff/pending`,
+of SIGNOFF PASS is signed off. `make signoff` runs it on the whole circuit,
+and `.ci/run` runs the whole check on a clean clone: both configurations,
+`signoff/alchron.toml` (kind models, every row) and `signoff/fine_line.toml`
+(kind analog, the drawn fine section), side by side. Items not met yet stand in `signoff/pending`,
 each with its reason, and `make pending` prints them.
 
 ## 6 Repository
@@ -115,11 +132,13 @@ The project is laid out as shown in the following table.
 |---|---|
 | `cells/` | One SPICE subcircuit a block; `alchron_core.spice` is the whole analog circuit |
 | `rtl/` | Calibration search logic |
+| `layout/` | klayout.db script of the drawn fine section |
 | `benches/` | ngspice decks, and the d_cosim wrapper of the logic in `benches/cosim/` |
 | `measure/` | Bench measurements in Python, one module a bench |
-| `tests/` | Unit tests of the measurements |
-| `signoff/` | Sign-off configuration, locked limits and the pending list |
-| `doc/` | Design review and design notes |
+| `tests/` | Unit tests of the measurements, and planted faults in `tests/faults/` |
+| `signoff/` | Sign-off configurations, locked limits and the pending list |
+| `char/` | Crossing corners and mismatch benches outside CI, and their summary script |
+| `doc/` | Design review, design notes, layout picture, and generated run summaries in `doc/runs/` |
 
 Block benches that CI does not run are make targets (`make char` runs all of
 them); each appends what it printed to `build/char/BENCH.txt`.
@@ -134,3 +153,13 @@ them); each appends what it printed to `build/char/BENCH.txt`.
 | `char-front` | Reference buffer skew and launch branch offset | tt, slow_cold, fast |
 | `char-mux` | Tap-to-output skew of the 32:1 mux | tt, slow, slow_cold, fast |
 | `char-fbb` | Fine delay after a fine code jump | slow |
+
+Two more targets run the block benches at the crossings and under mismatch.
+Each records every run, failures too, in `build/char/` and writes a generated
+summary in `doc/runs/`; the target exits non-zero if a run failed or missed
+its limit.
+
+| Target | Benches | Corners |
+|---|---|---|
+| `crossings` | Every block bench, and fine_mc without mismatch | ss at -40 C and 1.98 V, ff at 125 C and 1.62 V, ff with high passives, ss with low passives, tt with low and with high passives (`char/characterise.toml`) |
+| `mismatch` | pd_offset, front_skew, mirror_gain, dac_dnl, 10 samples each | tt |
