@@ -105,22 +105,22 @@ which is drawn and judged on its extracted netlist. "CI" means the
      - The coarse step rows are judged without mismatch, with nominal extremes of 96.0 and 111.9 ps at slow_cold. The mux showed 13 to 24 ps of tap-to-output skew over 10 mismatch samples at tt, and a step from tap k to k + 1 crosses two independent tap buffers and leaf gates, so a step can exceed 120 ps.
      - Serious
      - A skewed tap buffer at the kit input load, gates at 4 times kit, buffers at 5 times kit, a rebuffer after level 1, and levels 2 to 5 as two parallel cells (design notes 6.1 to 6.3).
-     - tap_steps (chain, tap buffers and mux at each corner's code, steps scaled to span / 32), 10 samples at tt and slow_cold (rows tap_step_low, tap_step_high): tap_step_low met, smallest step 88.1 ps at tt and 80.9 ps at slow_cold; tap_step_high met at tt (112.0 ps) and missed at slow_cold, 122.2 ps in sample 5 (tap 25 to 26) against 120 ps (CI, schematic). The row stays unmet and listed after six recorded sizings (design notes 6.1 to 6.3). The nominal steps of steps (rows coarse_step_low and coarse_step_high) are 95.3 to 104.1 ps over the four corners (CI, schematic).
+     - tap_steps (chain, tap buffers and mux at each corner's code, steps scaled to span / 32), 10 samples at tt and slow_cold (rows tap_step_low, tap_step_high): tap_step_low met, smallest step 88.1 ps at tt and 80.9 ps at slow_cold; tap_step_high met at tt (112.0 ps) and missed at slow_cold, 122.2 ps in sample 5 (tap 25 to 26) against 120 ps (CI, schematic). The row stays unmet and listed after six recorded sizings (design notes 6.1 to 6.3). The nominal steps of steps (rows coarse_step_low and coarse_step_high) are 95.3 to 104.5 ps over the four corners (CI, schematic).
    * - R17
      - Calibration ended at code 60 of 63 at slow_cold. A reference 3 % low, 2 % of diode mismatch or a droop of tens of millivolts leaves the search at 63 with cal_fail high.
      - Serious
      - DAC units of w = 1 um, l = 8 um (bias sigma from about 3 % to 1 %), and a mirror copy of 3.35 times the master, which leaves about 5 % of current spare at both ends with a reference of 36 to 44 uA (design notes 6.4).
-     - dac_range at every corner and with 10 samples at tt (rows dac_range_top, dac_range_bottom and their mismatch rows): span at code 63 with 36 uA 2.07 ns (fast) to 3.14 ns (slow_cold), and at code 0 with 44 uA 3.30 ns (fast) to 4.62 ns (slow_cold), met at every corner; 10 samples at tt 2.420 to 2.444 ns and 3.559 to 3.630 ns (sigma 7.9 and 22.3 ps), met (CI, schematic). About 5.7 % of current is spare at slow_cold and 5.2 % at fast, 5.8 and 4.3 sigma of the bias current measured at tt (the sigma was simulated at tt only). Final codes of top 12, 39, 48 and 5 at tt, slow, slow_cold and fast (CI, schematic). mirror_settle stays within 12.8 ns at every crossing (10.1 ns or less, make crossings).
+     - dac_range at every corner and with 10 samples at tt (rows dac_range_top, dac_range_bottom and their mismatch rows): span at code 63 with 36 uA 2.07 ns (fast) to 3.14 ns (slow_cold), and at code 0 with 44 uA 3.30 ns (fast) to 4.62 ns (slow_cold), met at every corner; 10 samples at tt 2.420 to 2.444 ns and 3.559 to 3.630 ns (sigma 7.9 and 22.3 ps), met (CI, schematic). About 5.7 % of current is spare at slow_cold and 5.2 % at fast, 5.8 and 4.3 sigma of the bias current measured at tt (the sigma was simulated at tt only). Final codes of top 12, 40, 49 and 5 at tt, slow, slow_cold and fast (CI, schematic). mirror_settle stays within 12.8 ns at every crossing (10.1 ns or less, make crossings).
    * - R18
      - out_en rose with cal_done whatever the gate input held, so a trigger in flight when out_en rose gave a trig_out rise at cal_done, and a reset in operation could cut a pulse to a runt.
      - Moderate
      - out_gate passes out_en through a latch that is open only while its input is low, so out_en changes only between pulses. Reset in operation is asserted only while trig is low (README rules table).
-     - top adds a 5 ns trigger at 143.7 ns, after sel_ref switches, whose pulse is at out_gate when out_en rises; the bench fails unless out_en rises inside that pulse (early_margin_ns). out_en rises 1.80, 0.55, 0.45 and 2.55 ns inside that pulse at tt, slow, slow_cold and fast, and row early_output counts no trig_out rise before the first trigger after calibration at any corner (CI, schematic).
+     - top adds a 5 ns trigger at 143.7 ns, after sel_ref switches, whose pulse is at out_gate when out_en rises; the bench fails unless out_en rises inside that pulse (early_margin_ns). out_en rises 1.80, 0.55, 0.46 and 2.55 ns inside that pulse at tt, slow, slow_cold and fast, and row early_output counts no trig_out rise before the first trigger after calibration at any corner (CI, schematic).
    * - R19
      - CI took 42 to 53 minutes against its aim of 30, before the drawn block's configuration was added.
      - Moderate
      - top and steps use the KLU solver; the fine benches keep the default solver; the two configurations run side by side.
-     - Run times in section 2. CI took 49 minutes on the first clean-clone run of this landing, against the aim of 30 (section 2).
+     - Run times in section 2. CI took 49 and then 42 minutes on the clean-clone runs of this landing, against the aim of 30 (section 2).
 
 2 Run times
 ===========
@@ -156,13 +156,13 @@ at tt twice on the same deck, side by side.
      - 44 s a run, 14 runs
      - spans at codes 63 and 0
    * - CI, whole
-     - 49 min
-     - unit tests, layout, then both configurations side by side (whole-circuit spec check 2,883 s)
+     - 49 min, then 42 min
+     - unit tests, layout, then both configurations side by side (whole-circuit spec check 2,883 s in the first run); the second run gave the whole circuit every core
 
 KLU cut top and steps by about 35 %, but the benches of this landing
 (tap_steps alone takes about 84 minutes of one core) bring the simulation to
 about 300 core-minutes, against the 240 that eight cores give in 30 minutes.
-CI therefore misses its aim by about 10 to 19 minutes. The configurations
+CI therefore misses its aim, by 12 minutes in the last run. The configurations
 now run side by side with every core given to the whole circuit, which
 removes the idle cores of the first run. Further cuts need shorter benches
 (for example fewer taps in tap_steps per run), not fewer corners or samples.
@@ -172,14 +172,15 @@ removes the idle cores of the first run. Further cuts need shorter benches
 
 The search leaves a one-sided error of up to one span step, which the DAC DNL
 widens, and the detector offset and the branch mismatch shift the span
-directly. The following table composes the worst case from measured figures
-at each corner's final code (schematic). The span step comes from line_span at
-the codes either side of the final code. The DNL (mean 0.076 LSB, sigma 0.051
-LSB), the detector offset (sigma 2.43 ps, mean -1.79 ps) and the branch
-mismatch (launch offset sigma 4.99 ps, mean -3.14 ps) come from 10 samples at
-tt (``make mismatch``) and are applied unchanged at the other corners. The
-worst case is (1 + DNL mean + 3 sigma) steps, plus the magnitude of the summed
-means, plus the detector and branch 3 sigma added in quadrature (16.7 ps).
+directly. The following table composes the worst case from measured figures at
+each corner's final code (schematic). The span step comes from line_span, as
+half the span change from code 11 to 13, 38 to 40, 47 to 49 and 4 to 6. The
+DNL (mean 0.076 LSB, sigma 0.051 LSB), the detector offset (sigma 2.43 ps,
+mean -1.79 ps) and the branch mismatch (launch offset sigma 4.99 ps, mean
+-3.14 ps) come from 10 samples at tt (``make mismatch``) and are applied
+unchanged at the other corners. The worst case is (1 + DNL mean + 3 sigma)
+steps, plus the magnitude of the summed means, plus the detector and branch 3
+sigma added in quadrature (16.7 ps).
 
 .. list-table::
    :header-rows: 1
@@ -187,8 +188,8 @@ means, plus the detector and branch 3 sigma added in quadrature (16.7 ps).
 
    * - Term, ps
      - tt (12)
-     - slow (39)
-     - slow_cold (48)
+     - slow (40)
+     - slow_cold (49)
      - fast (5)
    * - Span step at the final code (line_span)
      - 34.3
@@ -217,8 +218,8 @@ means, plus the detector and branch 3 sigma added in quadrature (16.7 ps).
      - 82.2
    * - Span error of top in CI
      - -5.7
-     - +4.0
-     - +6.4
+     - -4.9
+     - -5.7
      - -7.7
 
 The plan's formula for one step, span / (32 + code), gives 72.7 ps at tt and

@@ -72,10 +72,10 @@ slow_cold and fast), with SIGNOFF PASS.
 | Row | Limit | Result | Netlist | Worst corner | Status |
 |---|---|---|---|---|---|
 | Calibrated span, tt (function_typical) | 3.104 to 3.296 ns | 3.194 ns, code 12 | schematic | tt | met |
-| Calibrated span, every corner (span) | 3.104 to 3.296 ns | 3.192 to 3.206 ns | schematic | fast | met |
+| Calibrated span, every corner (span) | 3.104 to 3.296 ns | 3.192 to 3.195 ns | schematic | fast | met |
 | Calibration time (cal_time) | at most 200 ns | 141.4 ns | schematic | all alike | met |
 | Smallest coarse step (coarse_step_low) | at least 80 ps | 95.3 ps | schematic | tt | met |
-| Largest coarse step (coarse_step_high) | at most 120 ps | 104.1 ps | schematic | tt | met |
+| Largest coarse step (coarse_step_high) | at most 120 ps | 104.5 ps | schematic | slow_cold | met |
 | Power at 100 MHz, tt (power) | at most 2 mW | 1.94 mW | schematic | tt | met |
 | Median fine step (fine_median) | 0.5 to 4 ps | 0.88 to 2.99 ps | extracted | fast | met |
 | Smallest fine step (fine_monotonic) | at least 0.01 ps | 0.82 ps | extracted | fast | met |
@@ -84,7 +84,7 @@ slow_cold and fast), with SIGNOFF PASS.
 | Delay moved by a 50 mV supply step (supply_step, stretch) | at most 15 ps | 142 to 559 ps | extracted fine section | slow_cold | unmet, pending |
 | trig_out rises before the first trigger after calibration (early_output) | 0 | 0 | schematic | all alike | met |
 | Triggers without exactly one output (every_trigger) | 0 | 0 | schematic | all alike | met |
-| Calibration at code 0 or 63 (cal_flag) | 0 | 0, codes 5 to 48 | schematic | all alike | met |
+| Calibration at code 0 or 63 (cal_flag) | 0 | 0, codes 5 to 49 | schematic | all alike | met |
 | Fine code 32 on the path at tap 31 (fine_on_path) | at least 0.32 ps | 29.0 to 94.6 ps | extracted fine section | fast | met |
 | Extra outputs after a 0 to 31 code change (code_change) | 0 | 0 | schematic | all alike | met |
 | Smallest step under mismatch, tt and slow_cold (tap_step_low) | at least 80 ps | 80.9 ps | schematic, 10 samples | slow_cold | met |
@@ -94,7 +94,7 @@ slow_cold and fast), with SIGNOFF PASS.
 | The same, 10 samples at tt (two mismatch rows) | below and above 3.2 ns | 2.420 to 2.444 and 3.559 to 3.630 ns | schematic | tt | met |
 | Model, logic bench, reset test, flow timing (7 rows) | as specified | not built yet | | | pending |
 
-The final DAC codes of top are 12, 39, 48 and 5 at tt, slow, slow_cold and
+The final DAC codes of top are 12, 40, 49 and 5 at tt, slow, slow_cold and
 fast. The rows that use the path through the fine section (fine_cover,
 supply_step, fine_on_path) simulate the extracted fine section with the
 rest of the circuit on its schematic.
