@@ -311,6 +311,11 @@ def number(value):
     return "-" if math.isnan(value) else f"{value:.4g}"
 
 
+def bench_heading(record, shown):
+    """Blank line, then the bench, its figures and its netlists."""
+    return ["", f"{record['bench']}  (" + ", ".join(shown) + f"), {netlist_note(record)}"]
+
+
 def crossings_text(folder, records, known):
     lines = header("crossings.txt", "block benches at the crossing corners", "crossings", folder)
     lines += rule("Corners")
@@ -323,8 +328,7 @@ def crossings_text(folder, records, known):
     lines.append("Every figure that a bench printed, run by run.")
     for record in records:
         shown = SHOWN.get(record["bench"], [])
-        lines.append("")
-        lines.append(f"{record['bench']}  (" + ", ".join(shown) + f"), {netlist_note(record)}")
+        lines += bench_heading(record, shown)
         for corner, run, values, reason in sorted(record["runs"],
                                                   key=lambda r: (used.index(r[0]), run_order(r[1]))):
             label = f"{corner} {run}".strip()
@@ -396,8 +400,7 @@ def mismatch_text(folder, records, known):
     lines.append("Every sample, with the figures named beside each bench.")
     for record in records:
         shown = SHOWN.get(record["bench"], [])
-        lines.append("")
-        lines.append(f"{record['bench']}  (" + ", ".join(shown) + f"), {netlist_note(record)}")
+        lines += bench_heading(record, shown)
         for corner, run, values, reason in sorted(record["runs"], key=lambda r: run_order(r[1])):
             label = f"{corner} {run}".strip()
             if values:

@@ -83,24 +83,31 @@ def pwl(points, vdd):
     return "pwl(" + " ".join(text) + ")"
 
 
+def preamble(title, root, levels, supply, vdd):
+    """Title, models, cells, supplies and the 40 uA reference of a command deck."""
+    lines = [
+        title,
+        ".include " + os.environ["SIGNOFF_HEADER"],
+        ".include " + os.environ["SIGNOFF_NETLIST"],
+    ]
+    lines += [f".include {root}/cells/{level}.spice" for level in levels]
+    return lines + [
+        f".include {root}/benches/bench_inverter.spice",
+        f"vdd vdd 0 {supply}",
+        f"vbench vbench 0 {vdd}",
+        "iiref vdd iref 40u",
+        "riref vdd iref 1meg",
+    ]
+
+
 def deck(root, vdd):
     """The core with bench drivers; DAC bits are DC sources set per run."""
     trig = [(0.0, 1)]
     for moment in ALL_TRIGS:
         trig += [(moment, 0), (moment + TRIG_WIDTH, 1)]
     supply = pwl([(0.0, 1), (STEP_DOWN, 1 - SUPPLY_STEP / vdd), (STEP_UP, 1)], vdd)
-    lines = [
-        "* delay path with trim",
-        ".include " + os.environ["SIGNOFF_HEADER"],
-        ".include " + os.environ["SIGNOFF_NETLIST"],
-    ]
-    lines += [f".include {root}/cells/{level}.spice" for level in LEVELS]
+    lines = preamble("* delay path with trim", root, LEVELS, supply, vdd)
     lines += [
-        f".include {root}/benches/bench_inverter.spice",
-        f"vdd vdd 0 {supply}",
-        f"vbench vbench 0 {vdd}",
-        "iiref vdd iref 40u",
-        "riref vdd iref 1meg",
         f"vtrig trig_source 0 {pwl(trig, vdd)}",
         "xtrig trig_source trig vbench 0 bench_inverter",
         f"vfine fine_source 0 {pwl([(0.0, 1), (FINE_CHANGE, 0)], vdd)}",

@@ -18,7 +18,7 @@ import os
 import numpy as np
 
 from measure import waves
-from measure.steps import Session
+from measure.steps import Session, preamble
 
 # ---------------------------------------------------------------------------
 # Codes and schedule
@@ -66,19 +66,7 @@ def table_name(tap):
 def deck(root, vdd, code):
     """Chain, mux and bias; sources drive bench inverters, so they are inverted."""
     taps = " ".join(f"tap{tap}" for tap in range(TAPS + 1))
-    lines = [
-        "* coarse tap steps",
-        ".include " + os.environ["SIGNOFF_HEADER"],
-        ".include " + os.environ["SIGNOFF_NETLIST"],
-    ]
-    lines += [f".include {root}/cells/{level}.spice" for level in LEVELS]
-    lines += [
-        f".include {root}/benches/bench_inverter.spice",
-        f"vdd vdd 0 {vdd}",
-        f"vbench vbench 0 {vdd}",
-        "iiref vdd iref 40u",
-        "riref vdd iref 1meg",
-    ]
+    lines = preamble("* coarse tap steps", root, LEVELS, vdd, vdd)
     for bit in range(6):
         level = 0.0 if (code >> bit) & 1 else vdd
         lines.append(f"vdac{bit} dac{bit}_source 0 dc {level}")
