@@ -101,6 +101,7 @@ xouten     nout_en out_en  vbench 0  bench_inverter
 
 * The logic input that pd_fast drives in the chip
 xpdload    pd_fast pd_fast_load vbench 0  bench_inverter
+xtailload  tail    tail_load    vbench 0  bench_inverter
 
 * ---------------------------------------------------------------------------
 * Device under test
@@ -111,7 +112,7 @@ xcore      ref_clk trig iref d5 d4 d3 d2 d1 d0 sel_ref pd_en out_en
 +          c4 c3 c2 c1 c0
 +          vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 +          0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+          pd_fast trig_out vdd 0
++          pd_fast tail trig_out vdd 0
 +          alchron_core
 
 * Pulse generator input

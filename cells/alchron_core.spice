@@ -6,7 +6,7 @@
 + c4 c3 c2 c1 c0
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
 + f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 f30 f31
-+ pd_fast trig_out vdd vss
++ pd_fast tail trig_out vdd vss
 
 * ---------------------------------------------------------------------------
 * Reference and launch
@@ -49,6 +49,11 @@ xpd        pd_clk_b tap32 pd_en pd_fast vdd vss              phase_detector
 * Both detector inputs run about 30 um from the chain end
 cwire_t32  tap32      vss  3f
 cwire_pdc  pd_clk_b   vss  3f
+
+* Line tail to the code register, high while t32 is high
+xtail      tap32 tail vdd vss                                tail_buffer
+xtailcopy  pd_clk_b tail_copy vdd vss                        tail_buffer
+cwire_tail tail       vss  10f
 
 * ---------------------------------------------------------------------------
 * Delay path

@@ -126,8 +126,9 @@ def deck(root, vdd):
         "xcore 0 trig iref d5 d4 d3 d2 d1 d0 0 0 vdd",
         "+ c4 c3 c2 c1 c0",
         f"+ {fine}",
-        "+ pd_fast trig_out vdd 0",
+        "+ pd_fast tail trig_out vdd 0",
         "+ alchron_core",
+        "xtailload tail tail_load vbench 0 bench_inverter",
         "cload trig_out 0 30f",
         ".end",
     ]
@@ -146,8 +147,9 @@ def dac_commands(code, vdd):
 class Session:
     """One ngspice process in pipe mode, fed commands in batches."""
 
-    def __init__(self, folder, deck_name):
-        self.log = open(os.path.join(folder, "steps.log"), "w")
+    def __init__(self, folder, deck_name, log_name="steps.log"):
+        self.log_name = log_name
+        self.log = open(os.path.join(folder, log_name), "w")
         self.process = subprocess.Popen(
             ["ngspice", "-p"], cwd=folder, text=True, bufsize=1,
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
@@ -155,21 +157,24 @@ class Session:
                   f"source {deck_name}", "option numdgt=12", "option klu"])
 
     def run(self, commands):
-        """Send commands; fail on an error line or an early exit."""
+        """Send commands and return their output lines; fail on an error
+        line or an early exit."""
         self.process.stdin.write("\n".join(commands) + f"\necho {DONE}\n")
         self.process.stdin.flush()
-        failures = []
+        failures, output = [], []
         for line in self.process.stdout:
             self.log.write(line)
             if line.strip() == DONE:
                 break
+            output.append(line)
             if (line.lstrip().lower().startswith(("error", "fatal")) or "aborted" in line
                     or "too small" in line):
                 failures.append(line.strip())
         else:
-            raise waves.MeasureError("ngspice ended early; see steps.log")
+            raise waves.MeasureError(f"ngspice ended early; see {self.log_name}")
         if failures:
             raise waves.MeasureError("ngspice: " + "; ".join(failures[:3]))
+        return output
 
     def close(self):
         self.process.stdin.write("quit\n")
