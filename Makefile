@@ -8,10 +8,13 @@ SHELL       := /bin/bash
 PYTHON      ?= python3
 CONFIG      := signoff/alchron.toml
 BUILD       := build
-RTL_VVP     := $(BUILD)/rtl/alchron_cal_cosim.vvp
+RTL_VVP     := $(BUILD)/rtl/alchron_logic_cosim.vvp
+RTL         := rtl/alchron_logic.sv rtl/alchron_cal.sv rtl/alchron_clock_gate.sv \
+               rtl/alchron_code_register.sv
 CHAR        := $(BUILD)/char
 
 .PHONY: all setup rtl test calibrate signoff pending clean
+.PHONY: logic-bench reset-test flow
 .PHONY: char char-line char-cell char-mirror char-dnl char-pd char-front char-mux char-fbb
 .PHONY: crossings mismatch mismatch-pd mismatch-front mismatch-mirror mismatch-dnl
 
@@ -38,7 +41,7 @@ layout:
 	$(PYTHON_EXE) layout/fine_line.py
 
 # The wrapper comes first so that its timescale covers the RTL too.
-$(RTL_VVP): benches/cosim/alchron_cal_cosim.sv rtl/alchron_cal.sv
+$(RTL_VVP): benches/cosim/alchron_logic_cosim.sv $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
 
@@ -57,6 +60,21 @@ signoff: setup rtl
 
 pending:
 	@cat signoff/pending
+
+# ---------------------------------------------------------------------------
+# Logic benches, each at its one corner
+# ---------------------------------------------------------------------------
+
+# The logic bench reads tests/cases/model_<corner>.params.
+logic-bench: setup
+	signoff sim $(CONFIG) logic --corner tt
+
+reset-test: setup
+	signoff sim $(CONFIG) reset --corner tt
+
+# The stock OpenROAD flow on two cores, in the run folder
+flow: setup
+	signoff sim $(CONFIG) flow --corner tt
 
 # ---------------------------------------------------------------------------
 # Characterisation runs outside CI
@@ -151,6 +169,81 @@ mismatch-mirror: setup
 
 mismatch-dnl: setup
 	$(call record_run,dac_dnl,$(CHAR)/mismatch,--corner tt --samples $(SAMPLES),$(CHAR)/mismatch.txt)
+
+# ---------------------------------------------------------------------------
+# Datasheet table and plots
+# ---------------------------------------------------------------------------
+
+.PHONY: datasheet-table plots
+
+# The results table of doc/datasheet.rst, from the values.csv of a sign-off
+# run, for example CSV=build/signoff/alchron/spec/values.csv RUN_NAME="...".
+CSV          ?= $(BUILD)/signoff/alchron/spec/values.csv
+RUN_NAME     ?= signoff run of $$(date -u -r $(CSV) '+%Y-%m-%d %H:%M UTC')
+
+datasheet-table: setup
+	$(PYTHON) -m char.datasheet_table $(CSV) doc/datasheet_results.rst "$(RUN_NAME)"
+
+# The plots run their benches into $(PLOTS) where a table is missing, one
+# signoff sim at a time (steps about 20 min a corner, top about 17 min).
+# fine simulates the drawn fine section: run make layout first.
+PLOTS        ?= $(BUILD)/plots
+PLOT_CORNERS := tt slow slow_cold fast
+TOP_RUN      ?= $(PLOTS)/top_tt
+
+# Bench $(1) at corner $(2) into folder $(3), unless it holds table $(4).
+# A failed run leaves no table, and the plot of it fails.
+define plot_run
+if [ ! -f $(3)/spec/$(1)/$(2)/$(4) ]; then \
+  signoff sim $(CONFIG) $(1) --corner $(2) -j 1 --out $(3); \
+fi
+endef
+
+plots: setup rtl
+	for corner in $(PLOT_CORNERS); do \
+	  $(call plot_run,steps,$$corner,$(PLOTS)/steps_$$corner,path.txt); \
+	done
+	$(call plot_run,fine,tt,$(PLOTS)/fine_tt,fine_edges.txt)
+	$(call plot_run,top,tt,$(TOP_RUN),top.txt)
+	$(PYTHON) -m char.plots coarse doc/coarse_delay.png \
+	  $(foreach corner,$(PLOT_CORNERS),$(PLOTS)/steps_$(corner))
+	$(PYTHON) -m char.plots fine doc/fine_delay.png $(PLOTS)/fine_tt
+	$(PYTHON) -m char.plots calibration doc/calibration.png $(TOP_RUN)
+
+# ---------------------------------------------------------------------------
+# Model sweeps outside CI
+# ---------------------------------------------------------------------------
+
+.PHONY: model-params model-codes model-mismatch
+
+MODEL         := $(BUILD)/model
+MODEL_CORNERS := tt slow slow_cold fast
+MODEL_PARAMS  := $(foreach corner,$(MODEL_CORNERS),tests/cases/model_$(corner).params)
+MODEL_PARTS   ?= 1000
+
+# One model bench a corner, recorded like the characterisation runs. A
+# failing corner is recorded, and the copy to tests/cases fails at the end.
+model-params: setup
+	mkdir -p $(MODEL)
+	for corner in $(MODEL_CORNERS); do \
+	  echo "== model $$corner $$(date -u '+%Y-%m-%d %H:%M UTC')" >> $(MODEL)/model.txt; \
+	  rm -f $(MODEL)/$$corner.status; \
+	  signoff sim $(CONFIG) model --corner $$corner -j 1 --out $(MODEL)/$$corner 2>&1 \
+	    | tee $(MODEL)/$$corner.log | tee -a $(MODEL)/model.txt; \
+	  echo $$? > $(MODEL)/$$corner.status; \
+	done
+	$(PYTHON) -m measure.model collect $(MODEL) tests/cases $(MODEL_CORNERS)
+
+model-codes: setup
+	mkdir -p $(MODEL)
+	$(PYTHON) -m measure.model codes doc/runs/model_codes.txt $(MODEL)/model_codes.dat \
+	  $(MODEL_PARAMS) 2>&1 | tee $(MODEL)/model_codes.log
+
+model-mismatch: setup
+	mkdir -p $(MODEL)
+	$(PYTHON) -m measure.model mismatch doc/runs/model_mismatch.txt $(MODEL_PARTS) \
+	  tests/cases/model_tt.params tests/cases/model_slow_cold.params 2>&1 \
+	  | tee $(MODEL)/model_mismatch.log
 
 clean:
 	rm -rf $(BUILD)

@@ -3,7 +3,7 @@
 // ---------------------------------------------------------------------------
 
 module alchron_cal #(
-    parameter int WAIT_CYCLES  = 6,    // bias 4 cycles, chain transit, PD resolve
+    parameter int WAIT_CYCLES  = 7,    // bias 4 cycles, chain transit, PD resolve, hold
     parameter int DRAIN_CYCLES = 6     // reference pulses leave the line
 ) (
     input  logic       clk,            // 312.5 MHz reference
@@ -35,11 +35,17 @@ module alchron_cal #(
     // -----------------------------------------------------------------------
 
     // Capture on the falling edge: pd_fast moves just after the rising edge.
-    logic pd_sample;
+    // Hold the sample for a full cycle before the search reads it, because a
+    // half-cycle path into the search logic fails setup at the slow corner.
+    logic pd_sample, pd_held;
 
     always_ff @(negedge clk or negedge run_n)
         if (!run_n) pd_sample <= 1'b0;
         else        pd_sample <= pd_fast;
+
+    always_ff @(posedge clk or negedge run_n)
+        if (!run_n) pd_held <= 1'b0;
+        else        pd_held <= pd_sample;
 
     // -----------------------------------------------------------------------
     // Search
@@ -65,7 +71,7 @@ module alchron_cal #(
             case (phase)
                 SEARCH:
                     if (count == 4'(WAIT_CYCLES)) begin
-                        if (pd_sample) code[bit_index] <= 1'b0;
+                        if (pd_held) code[bit_index] <= 1'b0;
                         count <= 4'd1;
                         if (bit_index == 3'd0) begin
                             phase <= DRAIN;
@@ -94,10 +100,17 @@ module alchron_cal #(
     // -----------------------------------------------------------------------
 
     // Switch sel_ref on the falling edge, while the reference is low, so that
-    // no runt pulse enters the line.
+    // no runt pulse enters the line. It follows a registered copy of the
+    // phase, so that only a flop-to-flop path spans the half cycle.
+    logic searching;
+
+    always_ff @(posedge clk or negedge run_n)
+        if (!run_n) searching <= 1'b1;
+        else        searching <= (phase == SEARCH);
+
     always_ff @(negedge clk or negedge run_n)
         if (!run_n) sel_ref <= 1'b1;
-        else        sel_ref <= (phase == SEARCH);
+        else        sel_ref <= searching;
 
     assign dac   = code;
     assign pd_en = run_n && (phase == SEARCH);

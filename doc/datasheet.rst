@@ -1,0 +1,728 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst    Alchron programmable delay line datasheet
+.. ---------------------------------------------------------------------------
+
+=====================================
+Alchron programmable delay line
+=====================================
+
+Self-calibrating programmable delay line on SKY130, 1.62 to 1.98 V,
+-40 to 125 C.
+
+1 Function
+==========
+
+Alchron delays the rising edge of a trigger by a programmed amount. A chain
+of 32 current-starved coarse cells gives steps of 100 ps, and a fine section
+of 32 back-gate-tuned units gives steps of about 1 ps. At reset release a
+successive-approximation search sets the starve current so that the 32 coarse
+cells span one period of the 312.5 MHz reference (3.2 ns). No trim per part
+or per temperature is needed.
+
+Each rising edge of trig leaves trig_out after a fixed delay plus k coarse
+steps minus n fine steps, where k is the coarse code and n the fine code. The
+fixed delay, at coarse and fine code 0, is 2.94 ns at tt and 2.15 to 4.36 ns
+over the corners (section 6.2).
+
+1.1 Block diagram
+-----------------
+
+The delay line consists of the analog core (alchron_core, every block a
+SPICE subcircuit on sky130 devices) and the logic (alchron_logic,
+synthesisable SystemVerilog). Their blocks are connected as shown below.
+
+.. code-block:: text
+
+    ref_clk ─► ref_buffer ─┬─► select copy ─► launch copy ─► cell 0 copy ─► tap buffer ───────────┐ clk_b
+                           │                                                                      ▼
+    trig ────────────────► input_select ─► launch_delay ─► cell 0 ─ t0 ─► cells 1..32 ─ t32 ─► phase_detector ─► pd_fast
+                                                                    │                    │
+                                                                    │ taps t0..t31       └─► tail_buffer ─► tail
+                                                                    ▼
+                                                   coarse[4:0] ─► coarse_mux ─► fine_line ─► out_gate ─► out_buffer ─► trig_out
+                                                                                    ▲            ▲
+                                                                    fine[31:0] ─────┘         out_en
+
+    iref ─► starve_dac ─► starve_mirror ─► vbn ─► coarse cells
+              ▲ dac[5:0]
+
+    alchron_logic:  alchron_cal (search)    pd_fast                   ─► dac, sel_ref, pd_en, out_en, cal_done, cal_fail
+                    clock gate              ref_clk, cal_done         ─► search clock, stopped after cal_done
+                    code register           coarse_code, trig, tail   ─► coarse[4:0]
+                    fine decoder            fine_code                 ─► fine[31:0]
+
+The detector clock branch holds copies of the select, the launch delay, cell
+0 and its tap buffer, so the search sets t0 to t32 alone against the
+reference period. The branch carries the reference only while pd_en is high.
+A copy of the tail buffer sits on the clock branch, so both detector inputs
+carry the same load.
+
+2 Pins
+======
+
+2.1 Delay line
+--------------
+
+The delay line as a whole has the pins of the following table. Its two
+parts are connected by the internal pins of sections 2.2 and 2.3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 14 58
+
+   * - Pin
+     - Direction
+     - Domain
+     - Description
+   * - ref_clk
+     - in
+     - ref_clk
+     - 312.5 MHz reference, 50 % duty cycle
+   * - rst_n
+     - in
+     - asynchronous
+     - Reset, active low; release starts the calibration
+   * - trig
+     - in
+     - trigger
+     - Trigger; its rising edge is delayed
+   * - coarse_code[4:0]
+     - in
+     - asynchronous
+     - Coarse code 0 to 31, written at any time (section 3.1)
+   * - fine_code[5:0]
+     - in
+     - static
+     - Fine code, binary 0 to 32 (section 3.2)
+   * - iref
+     - in
+     - analog
+     - Bias reference current, 40 uA into the pin
+   * - trig_out
+     - out
+     - trigger
+     - Delayed trigger, drives the pulse generator input (30 fF)
+   * - cal_done
+     - out
+     - ref_clk
+     - Calibration finished; trig_out enabled
+   * - cal_fail
+     - out
+     - ref_clk
+     - Calibration ended at DAC code 0 or 63
+   * - dac[5:0]
+     - out
+     - ref_clk
+     - DAC code found by the search (section 3.4)
+   * - vdd, vss
+     - supply
+     - supply
+     - 1.62 to 1.98 V and ground
+
+2.2 Analog core
+---------------
+
+The analog core, alchron_core, has the pins of the following table, in its
+port order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 14 58
+
+   * - Pin
+     - Direction
+     - Domain
+     - Description
+   * - ref_clk
+     - in
+     - ref_clk
+     - Reference, to the line and the detector clock branch
+   * - trig
+     - in
+     - trigger
+     - Trigger, selected into the line while sel_ref is low
+   * - iref
+     - in
+     - analog
+     - Bias reference current into the DAC's master
+   * - d5 .. d0
+     - in
+     - ref_clk
+     - Starve DAC code, current (32 + code) LSB of 1.25 uA
+   * - sel_ref
+     - in
+     - ref_clk
+     - High selects the reference into the line, low selects trig
+   * - pd_en
+     - in
+     - ref_clk
+     - Detector enable; also feeds the reference to the clock branch
+   * - out_en
+     - in
+     - ref_clk
+     - Output enable, latched by out_gate while its input is high
+   * - c4 .. c0
+     - in
+     - trigger
+     - Mux select, tap k for binary code k
+   * - f0 .. f31
+     - in
+     - static
+     - Fine unit bias, thermometer; f[i] high biases unit i
+   * - pd_fast
+     - out
+     - ref_clk
+     - Detector decision, high when t32 rose before the clock branch
+   * - tail
+     - out
+     - trigger
+     - Buffered t32; its falling edge means the pulse has left every tap
+   * - trig_out
+     - out
+     - trigger
+     - Delayed trigger
+   * - vdd, vss
+     - supply
+     - supply
+     - Core supply and ground
+
+2.3 Logic
+---------
+
+The logic, alchron_logic, has the pins of the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 14 58
+
+   * - Pin
+     - Direction
+     - Domain
+     - Description
+   * - ref_clk
+     - in
+     - ref_clk
+     - 312.5 MHz reference, clocks the search through the clock gate
+   * - rst_n
+     - in
+     - asynchronous
+     - Reset, active low; reopens the clock gate
+   * - pd_fast
+     - in
+     - ref_clk
+     - Detector decision, captured on the falling reference edge
+   * - trig
+     - in
+     - trigger
+     - Trigger as it enters the core; its rising edge marks the line busy
+   * - tail
+     - in
+     - trigger
+     - Line tail; its falling edge marks the line idle
+   * - coarse_code[4:0]
+     - in
+     - asynchronous
+     - User coarse code
+   * - fine_code[5:0]
+     - in
+     - static
+     - User fine code, binary 0 to 32
+   * - dac[5:0]
+     - out
+     - ref_clk
+     - Starve DAC code
+   * - sel_ref
+     - out
+     - ref_clk
+     - Line input select, switched on the falling reference edge
+   * - pd_en
+     - out
+     - ref_clk
+     - Detector and clock branch enable, high during the search
+   * - out_en
+     - out
+     - ref_clk
+     - Output enable, rises with cal_done
+   * - cal_done
+     - out
+     - ref_clk
+     - Calibration finished
+   * - cal_fail
+     - out
+     - ref_clk
+     - Final code 0 or 63
+   * - coarse[4:0]
+     - out
+     - trigger
+     - Mux select from the code register
+   * - fine[31:0]
+     - out
+     - static
+     - Thermometer code, fine[i] biases unit i
+
+3 Registers and codes
+=====================
+
+The codes and flags of the delay line are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 60
+
+   * - Name
+     - Bits
+     - Reset
+     - Function
+   * - coarse
+     - 5
+     - coarse_code
+     - Coarse code register, follows coarse_code while the line is idle
+   * - fine
+     - 32
+     - fine_code
+     - Thermometer decode of fine_code, combinational
+   * - cal_done
+     - 1
+     - 0
+     - Calibration finished
+   * - cal_fail
+     - 1
+     - 0
+     - Calibration ended at code 0 or 63, valid with cal_done
+   * - dac
+     - 6
+     - 32
+     - Starve DAC code, set by the search, held after cal_done
+
+3.1 Coarse code
+---------------
+
+The coarse code selects tap k of the chain for binary code k, so each code
+adds one coarse step. The code register is a latch that follows coarse_code
+while the line is idle. A line-busy flag is set by the rising edge of trig
+and cleared by the falling edge of tail, which comes when the pulse has left
+the last tap. The flag is made of two flops, one toggled by trig and one
+copying it on the falling edge of tail, and both are cleared by rst_n.
+
+A coarse code may therefore be written at any time. A code written while a
+pulse is in the line is held off by the closed latch and applied once that
+pulse has left the line, so it takes effect from the next trigger. coarse_code
+must hold the new code until then. Without the register a code change while
+a later tap is still high can produce a second output pulse (design review
+R15).
+
+3.2 Fine code
+-------------
+
+fine_code is binary and is decoded to the thermometer code fine[31:0], with
+fine[i] = 1 while fine_code is above i. Code n biases units 0 to n - 1 and
+shortens the delay by n fine steps. Codes above 32 bias all 32 units, as code
+32 does. A fine code change moves charge into the forward-bias reference,
+which needs 100 ns to recover (section 4.2).
+
+3.3 Status
+----------
+
+cal_done and cal_fail are cleared by rst_n. cal_done rises at the end of the
+calibration, together with out_en, and stays high until the next reset.
+cal_fail rises with cal_done if the search ended at code 0 or 63, where the
+span may lie outside its limits.
+
+3.4 DAC code
+------------
+
+The DAC code sets the starve current to (32 + code) LSB of 1.25 uA with a
+40 uA reference. The search holds it at 32 during reset and leaves the final
+code on dac[5:0] after cal_done. A higher code gives a shorter span. The
+final codes at each corner are given in section 5.2.
+
+4 Operating conditions
+======================
+
+4.1 Conditions
+--------------
+
+The delay line is specified for the conditions of the following table.
+
+=========================  ======  ======  ======  ======
+Parameter                  Min     Typ     Max     Unit
+=========================  ======  ======  ======  ======
+Supply vdd                 1.62    1.80    1.98    V
+Temperature                -40     25      125     C
+Reference frequency                312.5           MHz
+Reference current iref     36      40      44      uA
+Trigger rate                               100     MHz
+trig_out load                      30              fF
+=========================  ======  ======  ======  ======
+
+The reference current range is that of the DAC range rows (section 6.2), which
+show that calibration stays off codes 0 and 63 from 36 to 44 uA. Benches
+drive every input through a real source impedance with 30 ps edges, the
+reference through 50 ohm.
+
+4.2 Rules
+---------
+
+The codes, the trigger and the reset must follow the rules of the following
+table. The fine rule protects the forward-bias reference, and the reset rule
+keeps pulses whole at the output gate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Rule
+     - Value
+   * - Trigger rate
+     - 100 MHz or less
+   * - trig high time
+     - 2 ns (the width simulated)
+   * - trig at the end of calibration
+     - low
+   * - Reset in operation
+     - asserted only while trig is low; a pulse already at the output gate completes
+   * - Coarse code change
+     - at any time; a code written during a pulse takes effect from the next trigger
+   * - Fine code change
+     - 100 ns or more before the next trig rise
+
+trig_out stays low until out_en rises with cal_done. The output gate latches
+out_en while its input is high, so out_en takes effect only between pulses.
+A trigger in flight when out_en rises gives no output, and a reset in
+operation does not cut a pulse short.
+
+5 Calibration
+=============
+
+5.1 Sequence
+------------
+
+During reset the search holds dac at 32, sel_ref high and out_en low, so the
+bias settles before release and the reference runs through the line. After
+release the search tries the six DAC bits from the most significant. For
+each bit it sets the trial bit and waits six reference cycles, for the bias
+to settle, a reference edge to cross the chain and the detector to resolve.
+It captures pd_fast on the falling reference edge and clears the trial bit
+if t32 rose before the detector clock, which means the chain was too short.
+
+pd_en falls with the last decision, and sel_ref switches to trig on the next
+falling reference edge. Six cycles later, when the reference pulses have left
+the line, out_en and cal_done rise. The clock gate then stops the search
+clock, so only the reference buffer runs at 312.5 MHz in operation. A new
+reset clears cal_done and opens the gate again.
+
+The calibration takes the rising reference edges given in the following
+table.
+
+=====================  ==============  =========================================
+Phase                  Rising edges    Content
+=====================  ==============  =========================================
+Reset synchroniser     2               rst_n release reaches the search
+Search                 37              six bits, seven cycles for the first
+Drain                  6               sel_ref low, the line empties
+Total                  45              141.4 ns from reset release
+=====================  ==============  =========================================
+
+5.2 Codes and time per corner
+-----------------------------
+
+The calibration at each corner is summarised in the following table, from
+the top bench (whole circuit, logic under co-simulation) and the trim search
+of the steps bench, both in the CI run of 2026-12-21, commit 3cf8da3
+(schematic, fine_line extracted). The trim search finds the code whose span
+lies nearest 3.2 ns by direct simulation, and the search of the logic lands
+within one code of it.
+
+=============  ==========  =========  ===========  ==========  =========
+Corner         Final code  Span (ns)  Time (ns)    cal_fail    Trim code
+=============  ==========  =========  ===========  ==========  =========
+tt             12          3.194      141.4        0           12
+slow           40          3.195      141.4        0           39
+slow_cold      49          3.194      141.4        0           48
+fast           5           3.192      141.4        0           5
+=============  ==========  =========  ===========  ==========  =========
+
+The limit of the calibration time is 200 ns and that of the span 3.104 to
+3.296 ns. The whole circuit with the present logic (clock gate, code register
+and fine decoder) and the tail buffer gave the same code 12, a span of
+3.194 ns and a calibration time of 141.4 ns at tt, with 1.941 mW (top bench,
+``signoff sim`` of 2026-12-21, schematic with fine_line extracted). Its
+calibration sequence is shown in the following figure.
+
+.. figure:: calibration.png
+
+   DAC code, reset, select, status and trigger against time at tt (top
+   bench, ``signoff sim`` of 2026-12-21 with the present logic, schematic
+   with fine_line extracted). The dashed lines mark reset release and
+   cal_done.
+
+6 Electrical characteristics
+============================
+
+6.1 Corners
+-----------
+
+Every row is judged at the corners of the following table, or at those that
+the row names.
+
+=========  =======  ======  ======  ===========
+Corner     Process  vdd     Temp    Passives
+=========  =======  ======  ======  ===========
+tt         tt       1.80 V  25 C    typical
+slow       ss       1.62 V  125 C   high R, C
+slow_cold  ss       1.62 V  -40 C   high R, C
+fast       ff       1.98 V  -40 C   low R, C
+=========  =======  ======  ======  ===========
+
+6.2 Results
+-----------
+
+The following table gives every row of the specification and the project's
+own rows, with the limit, the result at each corner and the netlist that
+made it, from the CI run of 2026-12-21, commit 3cf8da3 (``signoff run
+signoff/alchron.toml``). A blank cell is a corner that the row does not
+judge. A mismatch row gives the worst of its samples at each corner. In the
+netlist column, schematic means the kit's models with estimated junction
+areas and wire loads, and "fine_line extracted" means that the drawn fine
+section ran on its extracted netlist (C only) with the rest on the
+schematic. Rows marked not run had no bench in that run.
+
+.. include:: datasheet_results.rst
+
+The model, logic and flow rows are not run yet (section 10). Row
+tap_step_high is missed at slow_cold, by 2.2 ps in one of 10 samples, and the
+two stretch rows, fine_cover and supply_step, are missed at every corner.
+
+The drawn fine section also passes its own configuration
+(``signoff/fine_line.toml``: DRC, LVS and fine_median on the extracted
+layout alone) in the same CI run, with a median step of 1.165, 2.985 and
+0.876 ps at tt, slow_cold and fast.
+
+Further figures of the same run, which no row judges, are given in the
+following table. The power row applies at tt only, and the power at fast
+exceeds 2 mW.
+
+==========================================  ======  ======  =========  ======  ====
+Figure                                      tt      slow    slow_cold  fast    Unit
+==========================================  ======  ======  =========  ======  ====
+Delay at coarse 0, fine 0 (steps)           2.943   4.262   4.359      2.153   ns
+Delay at coarse 31, fine 0 (steps)          6.051   7.382   7.473      5.247   ns
+Fine range on the path at coarse 31         41.1    52.6    94.6       29.0    ps
+Average power at 100 MHz (top)              1.937   1.850   1.803      2.234   mW
+Largest fine unit step (fine)               1.445   1.958   3.654      1.108   ps
+Fine range, codes 0 to 32 (fine)            37.5    53.0    96.0       28.1    ps
+==========================================  ======  ======  =========  ======  ====
+
+6.3 Curves
+----------
+
+The curves come from ``signoff sim`` runs of 2026-12-21 on the present core,
+which carries the tail buffer, with the fine section on its extracted
+netlist and the rest on the schematic. The steps runs gave the figures of the
+following table, within 1.6 ps of the CI run above.
+
+=====================================  ======  ======  =========  ======  ====
+Figure (steps bench)                   tt      slow    slow_cold  fast    Unit
+=====================================  ======  ======  =========  ======  ====
+Trim code                              12      39      48         5
+Smallest coarse step                   96.8    99.4    98.5       97.4    ps
+Largest coarse step                    103.4   102.2   103.3      103.5   ps
+Delay at coarse 31, fine 0             6.052   7.383   7.473      5.247   ns
+Fine range on the path at coarse 31    42.0    53.1    94.5       28.8    ps
+Delay moved by a 50 mV supply step     229.8   385.6   559.4      140.6   ps
+=====================================  ======  ======  =========  ======  ====
+
+The delay against the coarse code at the four corners is shown in the
+following figure.
+
+.. figure:: coarse_delay.png
+
+   trig to trig_out delay (upper) and the step from code k - 1 to k (lower)
+   against coarse code k at fine code 0, tt, slow, slow_cold and fast, with
+   the 80 and 120 ps step limits dashed (steps bench, path run,
+   ``signoff sim`` of 2026-12-21, schematic with fine_line extracted).
+
+The delay against the fine code at tt is shown in the following figure. The
+fine bench drives the extracted fine section from the mux output driver and
+loads it with the output gate and buffer.
+
+.. figure:: fine_delay.png
+
+   Delay change against fine code at tt (fine bench, ``signoff sim`` of
+   2026-12-21, extracted fine_line with schematic driver and load). The
+   median step is 1.165 ps and the range 37.5 ps, as in the CI run.
+
+7 Model results
+===============
+
+The real-number model (alchron_analog in model/, with alchron_logic) takes its
+parameters from block runs at each corner and carries the sweeps that are
+too long for transistors. Its agreement with the transistors is judged by
+rows model_code (within one DAC code) and model_delay (within 10 ps at the
+top code) in section 6.2.
+
+7.1 Code space
+--------------
+
+The model runs every pair of coarse code 0 to 31 and fine code 0 to 32 at
+each corner after its own calibration, 1,056 codes in all. The results will
+be given in the following table, from ``doc/runs/model_codes.txt``. Fine
+cover is the fine range over the largest coarse step, as in row fine_cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 14 14 14 12 12 12
+
+   * - Corner
+     - DAC code
+     - Delay at 0, 0 (ns)
+     - Delay at 31, 0 (ns)
+     - Coarse step, least to greatest (ps)
+     - Median fine step (ps)
+     - Smallest fine step (ps)
+     - Fine cover
+   * - tt
+     - not yet run
+     - not yet run
+     - not yet run
+     - not yet run
+     - not yet run
+     - not yet run
+     - not yet run
+   * - slow
+     - not yet run
+     - not yet run
+     - not yet run
+     - not yet run
+     - not yet run
+     - not yet run
+     - not yet run
+   * - slow_cold
+     - not yet run
+     - not yet run
+     - not yet run
+     - not yet run
+     - not yet run
+     - not yet run
+     - not yet run
+   * - fast
+     - not yet run
+     - not yet run
+     - not yet run
+     - not yet run
+     - not yet run
+     - not yet run
+     - not yet run
+
+7.2 Mismatch
+------------
+
+The model calibrates each mismatch sample and then runs its code space.
+Its results will be given in the following table, from
+``doc/runs/model_mismatch.txt``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 16 16 16 16 14
+
+   * - Corner
+     - Samples
+     - Final code, least to greatest
+     - Span sigma (ps)
+     - Coarse step, least to greatest (ps)
+     - Fine step sigma (ps)
+     - cal_fail samples
+   * - tt
+     - not yet run
+     - not yet run
+     - not yet run
+     - not yet run
+     - not yet run
+     - not yet run
+
+8 Logic
+=======
+
+The logic is synthesised to sky130_fd_sc_hd cells and placed and routed by
+the kit's stock OpenROAD flow. The search runs on the gated reference clock
+(3.2 ns period). The code register runs on trig and tail, and the fine
+decoder is combinational. pd_fast changes 0.1 to 0.35 ns after the rising
+reference edge and is captured on the falling edge (design review R7). Timing
+is checked at the slow and fast corners with a 5 % derate. The flow has not
+been run yet.
+
+The flow results will be given in the following table.
+
+=============================================  ===========  ====
+Figure                                         Value        Unit
+=============================================  ===========  ====
+Standard cells                                 not yet run
+Cell area                                      not yet run  um2
+Worst setup slack, slow and fast, 5 % derate   not yet run  ns
+Worst hold slack, slow and fast, 5 % derate    not yet run  ns
+Routing and antenna violations                 not yet run
+Power during calibration, typical corner       not yet run  uW
+=============================================  ===========  ====
+
+9 Layout of the fine section
+============================
+
+The fine section is drawn by ``layout/fine_line.py`` (``make layout``). It
+is one row of 34 unit slots at a 6.9 um pitch, a dummy unit at each end and
+units 0 to 31 between them, each tunable PMOS in its own n-well at the same
+place in its slot. vfbb runs along the row on metal 3 and drops to every well
+switch through the same via stack. The forward-bias divider (six
+res_high_po units) and its 4 pF of cap_mim_m3_1 decoupling sit above the row
+at the left end.
+
+The block measures 7,850 um2 with 549 fF of extracted wiring. It is clean in
+DRC, matches its schematic in LVS and passes fine_median on its extracted
+netlist at tt, slow_cold and fast (CI run of 2026-12-21, commit 3cf8da3). The
+layout is shown in the following figure.
+
+.. figure:: fine_line_layout.png
+
+   Layout of fine_line: divider and decoupling at the upper left, unit row
+   below, 20 um scale bar.
+
+10 Open items
+=============
+
+The items of ``signoff/pending`` are listed in the following table. Each is
+printed by every sign-off run until it is met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Item
+     - State
+   * - Model rows
+     - The real-number model and its bench are not built yet, so rows
+       model_code and model_delay are not run.
+   * - Logic bench and reset test
+     - The self-checking bench around the model comes with the model, and
+       the Icarus reset test is not written yet.
+   * - Flow
+     - The OpenROAD flow script of the logic is not written yet, so the
+       violation, setup and hold rows are not run.
+   * - Coarse step under mismatch
+     - The largest step is 122.2 ps at slow_cold (sample 5, tap 25 to 26)
+       against 120 ps, and 112.0 ps at tt. Six sizings are recorded in the
+       design notes. The next route is a mux leaf of tri-state inverters.
+   * - Bias recovery at two crossings
+     - 100 ns after a 0 to 32 fine code jump the delay error is 0.195 steps
+       at tt with high passives and 0.151 steps at ss, 125 C with low
+       passives, against 0.1 step.
+   * - Detector branch mismatch
+     - The launch offset has a 3 sigma of 15.0 ps against the 10 ps budget
+       (10 samples at tt). The span limit is met with the measured span step.
+   * - Planted faults
+     - The circuit fault that moves a figure of the model and the logic
+       fault are not built yet.
+   * - Fine cover (stretch)
+     - 32 fine units cover 0.28 (fast) to 0.91 (slow_cold) of the largest
+       coarse step, against 1.
+   * - Supply step (stretch)
+     - A 50 mV supply step moves the total delay by 142 (fast) to 559 ps
+       (slow_cold), against 15 ps.
