@@ -12,12 +12,11 @@ import subprocess
 from measure import waves
 
 BENCH       = "benches/logic/logic_tb.sv"
-MODEL       = "model/alchron_analog.sv"
+MODELS      = ["model/alchron_model.sv", "model/alchron_analog.sv"]
 PARAMS      = "tests/cases/model_*.params"
 PARAMS_VAR  = "ALCHRON_MODEL_PARAMS"   # colon-separated files, for trial runs
 LAST_TIME   = 600                      # s, a guard against a hung simulation
 
-SUMMARY     = re.compile(r"^(failures|cases) = (\d+)$")
 FAILURE     = re.compile(r"^failure (\S+): (.+)$")
 
 
@@ -61,31 +60,37 @@ def simulate(program, arguments, log):
 # Bench output
 # ---------------------------------------------------------------------------
 
-def parse(text):
-    """Return (failures, cases, failure lines) of one bench run.
+def summary(text, count, total, item, what):
+    """Return (count, total, item lines) of a bench's printed summary.
 
-    Fails unless both summary lines appear once, some case ran, and the
-    failure count equals the failure lines printed.
+    Fails unless both summary lines appear once, the total is above zero,
+    and the count equals the item lines printed.
     """
-    summary, lines = {}, []
+    pattern = re.compile(rf"^({count}|{total}) = (\d+)$")
+    figures, lines = {}, []
     for line in text.splitlines():
         line = line.strip()
-        match = SUMMARY.match(line)
+        match = pattern.match(line)
         if match:
-            if match.group(1) in summary:
+            if match.group(1) in figures:
                 raise waves.MeasureError(f"{match.group(1)} printed twice")
-            summary[match.group(1)] = int(match.group(2))
-        elif FAILURE.match(line):
+            figures[match.group(1)] = int(match.group(2))
+        elif item.match(line):
             lines.append(line)
-    for name in ("failures", "cases"):
-        if name not in summary:
-            raise waves.MeasureError(f"bench printed no {name} line")
-    if summary["cases"] == 0:
-        raise waves.MeasureError("bench ran no case")
-    if summary["failures"] != len(lines):
-        raise waves.MeasureError(f"bench counts {summary['failures']} failures"
+    for name in (count, total):
+        if name not in figures:
+            raise waves.MeasureError(f"{what} printed no {name} line")
+    if figures[total] == 0:
+        raise waves.MeasureError(f"{what} ran no {total}")
+    if figures[count] != len(lines):
+        raise waves.MeasureError(f"{what} counts {figures[count]} {count}"
                                  f" and prints {len(lines)}")
-    return summary["failures"], summary["cases"], lines
+    return figures[count], figures[total], lines
+
+
+def parse(text):
+    """Return (failures, cases, failure lines) of one bench run."""
+    return summary(text, "failures", "cases", FAILURE, "bench")
 
 
 def corner_name(path):
@@ -119,7 +124,7 @@ def main():
     root = os.getcwd()
     program = os.path.join(folder, "logic_tb.vvp")
     compile_bench([os.path.join(root, BENCH)] + rtl_sources(root)
-                  + [os.path.join(root, MODEL)], program)
+                  + [os.path.join(root, path) for path in MODELS], program)
 
     total = 0
     for path in parameter_files(root):

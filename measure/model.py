@@ -80,7 +80,9 @@ FINE_OPTIONS = "option trtol=1"
 FINE_COLUMNS = ["v(line_in)", "v(trig_out)"]
 
 ROOT         = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BENCH_FILES  = ["model/alchron_cal_bench.sv", "model/alchron_analog.sv", "rtl/alchron_cal.sv"]
+BENCH_FILES  = ["model/alchron_cal_bench.sv", "model/alchron_model.sv", "model/alchron_analog.sv",
+                "rtl/alchron_logic.sv", "rtl/alchron_cal.sv", "rtl/alchron_clock_gate.sv",
+                "rtl/alchron_code_register.sv"]
 VVP_TIMEOUT  = 60
 
 

@@ -10,35 +10,13 @@ from measure import logic, waves
 
 BENCH    = "benches/logic/reset_tb.sv"
 
-SUMMARY  = re.compile(r"^(unknown_outputs|checks) = (\d+)$")
 UNKNOWN  = re.compile(r"^unknown (\S+) .+$")
 
 
 def parse(text):
-    """Return (unknown outputs, their lines) of one reset test run.
-
-    Fails unless both summary lines appear once, some check ran, and the
-    count equals the unknown bits printed.
-    """
-    summary, lines = {}, []
-    for line in text.splitlines():
-        line = line.strip()
-        match = SUMMARY.match(line)
-        if match:
-            if match.group(1) in summary:
-                raise waves.MeasureError(f"{match.group(1)} printed twice")
-            summary[match.group(1)] = int(match.group(2))
-        elif UNKNOWN.match(line):
-            lines.append(line)
-    for name in ("unknown_outputs", "checks"):
-        if name not in summary:
-            raise waves.MeasureError(f"reset test printed no {name} line")
-    if summary["checks"] == 0:
-        raise waves.MeasureError("reset test made no check")
-    if summary["unknown_outputs"] != len(lines):
-        raise waves.MeasureError(f"reset test counts {summary['unknown_outputs']} unknown"
-                                 f" outputs and prints {len(lines)}")
-    return summary["unknown_outputs"], lines
+    """Return (unknown outputs, their lines) of one reset test run."""
+    unknown, _, lines = logic.summary(text, "unknown_outputs", "checks", UNKNOWN, "reset test")
+    return unknown, lines
 
 
 def main():

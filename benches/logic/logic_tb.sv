@@ -25,55 +25,42 @@ module logic_tb;
 
     always #(PERIOD / 2) ref_clk = ~ref_clk;
 
+    // -----------------------------------------------------------------------
+    // Model: logic and analog core
+    // -----------------------------------------------------------------------
+
+    logic [5:0] dac;
+    logic       cal_done, cal_fail, trig_out;
+
+    alchron_model model (
+        .ref_clk     (ref_clk),
+        .rst_n       (rst_n),
+        .trig        (trig),
+        .coarse_code (coarse_code),
+        .fine_code   (fine_code),
+        .trig_out    (trig_out),
+        .cal_done    (cal_done),
+        .cal_fail    (cal_fail),
+        .dac         (dac)
+    );
+
+    // Inner signals that the checks read
+    wire        sel_ref = model.sel_ref;
+    wire        pd_en   = model.pd_en;
+    wire        out_en  = model.out_en;
+    wire [31:0] fine    = model.fine;
+
     // Detector decision as the model gives it, or stuck at either level
     typedef enum {PD_MODEL, PD_LOW, PD_HIGH} pd_mode_t;
 
     pd_mode_t pd_mode = PD_MODEL;
-    logic     pd_model, pd_logic;
 
-    assign pd_logic = (pd_mode == PD_MODEL) ? pd_model : (pd_mode == PD_HIGH);
-
-    // -----------------------------------------------------------------------
-    // Logic and model
-    // -----------------------------------------------------------------------
-
-    logic [5:0]  dac;
-    logic        sel_ref, pd_en, out_en, cal_done, cal_fail;
-    logic [4:0]  coarse;
-    logic [31:0] fine;
-    logic        tail, trig_out;
-
-    alchron_logic dut (
-        .ref_clk     (ref_clk),
-        .rst_n       (rst_n),
-        .pd_fast     (pd_logic),
-        .trig        (trig),
-        .tail        (tail),
-        .coarse_code (coarse_code),
-        .fine_code   (fine_code),
-        .dac         (dac),
-        .sel_ref     (sel_ref),
-        .pd_en       (pd_en),
-        .out_en      (out_en),
-        .cal_done    (cal_done),
-        .cal_fail    (cal_fail),
-        .coarse      (coarse),
-        .fine        (fine)
-    );
-
-    alchron_analog core (
-        .ref_clk  (ref_clk),
-        .trig     (trig),
-        .dac      (dac),
-        .sel_ref  (sel_ref),
-        .pd_en    (pd_en),
-        .out_en   (out_en),
-        .coarse   (coarse),
-        .fine     (fine),
-        .pd_fast  (pd_model),
-        .tail     (tail),
-        .trig_out (trig_out)
-    );
+    always @(pd_mode)
+        case (pd_mode)
+            PD_LOW:  force model.pd_fast = 1'b0;
+            PD_HIGH: force model.pd_fast = 1'b1;
+            default: release model.pd_fast;
+        endcase
 
     // Second core with the same parameters, held on the reference, that
     // gives the detector decision at any DAC code
@@ -128,7 +115,7 @@ module logic_tb;
     always @(posedge cal_fail) cal_fail_rise = $realtime;
 
     // Logic clock edges after cal_done
-    always @(posedge dut.cal_clk)
+    always @(posedge model.logic_part.cal_clk)
         if (cal_done === 1'b1 && rst_n === 1'b1) late_clock_edges++;
 
     // -----------------------------------------------------------------------
@@ -156,6 +143,16 @@ module logic_tb;
     // Calibration
     // -----------------------------------------------------------------------
 
+    // Wait for cal_done, at most CAL_TIMEOUT
+    task automatic wait_done(output bit finished);
+        finished = 1'b0;
+        fork : watch
+            begin wait (cal_done === 1'b1); finished = 1'b1; end
+            #(CAL_TIMEOUT);
+        join_any
+        disable watch;
+    endtask
+
     // Reset from the current state, release, and wait for cal_done
     task automatic calibrate(input string name, output realtime released, output bit finished);
         rst_n = 1'b0;
@@ -163,12 +160,7 @@ module logic_tb;
         check_reset_state(name);
         #700 rst_n = 1'b1;
         released = $realtime;
-        finished = 1'b0;
-        fork : wait_done
-            begin wait (cal_done === 1'b1); finished = 1'b1; end
-            #(CAL_TIMEOUT);
-        join_any
-        disable wait_done;
+        wait_done(finished);
         if (!finished) fail($sformatf("%s: no cal_done within %0t ps", name, CAL_TIMEOUT));
     endtask
 
@@ -351,12 +343,7 @@ module logic_tb;
             check_reset_state(name);
             #5000 rst_n = 1'b1;
             second_release = $realtime;
-            finished = 1'b0;
-            fork : wait_again
-                begin wait (cal_done === 1'b1); finished = 1'b1; end
-                #(CAL_TIMEOUT);
-            join_any
-            disable wait_again;
+            wait_done(finished);
             if (!finished) fail($sformatf("%s: no cal_done", name));
             else           check_calibration(name, second_release, code, code == 6'd0 || code == 6'd63);
         end
