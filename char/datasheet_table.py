@@ -151,12 +151,19 @@ def corner_text(row, entries):
     return f"{number(value)} ({statistic})" if statistic else number(value)
 
 
-def netlist_text(entries, extracted):
+# Benches that simulate no netlist of the core, and the model bench, which
+# compares the model with its block runs
+CONFIGURED = {"logic": "RTL with the model", "reset": "RTL", "flow": "routed layout, Liberty"}
+
+
+def netlist_text(entries, extracted, bench=""):
     kinds = sorted({entry[2] for entry in entries})
+    if kinds == ["configured"] and bench in CONFIGURED:
+        return CONFIGURED[bench]
     text = ", ".join("extracted layout" if kind == "layout" else kind for kind in kinds)
     if extracted and kinds != ["layout"]:
         text += ", " + ", ".join(sorted(extracted)) + " extracted"
-    return text
+    return "model against " + text if bench == "model" else text
 
 
 def table_rows(config, values, folder):
@@ -174,7 +181,7 @@ def table_rows(config, values, folder):
                 extracted |= extracted_cells(folder, bench, corner)
             cells.append(corner_text(row, found) if found or corner in judged else "")
         name = row["name"] + (", stretch" if row.get("stretch") else "")
-        netlist = netlist_text(entries, extracted) if entries else "not run"
+        netlist = netlist_text(entries, extracted, bench) if entries else "not run"
         result.append([f"{row['about']} ({name})", limit_text(row), row.get("unit", "")]
                       + cells + [netlist])
     return result

@@ -400,16 +400,18 @@ operation does not cut a pulse short.
 During reset the search holds dac at 32, sel_ref high and out_en low, so the
 bias settles before release and the reference runs through the line. After
 release the search tries the six DAC bits from the most significant. For
-each bit it sets the trial bit and waits six reference cycles, for the bias
-to settle, a reference edge to cross the chain and the detector to resolve.
-It captures pd_fast on the falling reference edge and clears the trial bit
-if t32 rose before the detector clock, which means the chain was too short.
+each bit it sets the trial bit and waits seven reference cycles, for the
+bias to settle, a reference edge to cross the chain and the detector to
+resolve. It captures pd_fast on the falling reference edge, holds it in a
+second flop on the next rising edge, and clears the trial bit if t32 rose
+before the detector clock, which means the chain was too short.
 
-pd_en falls with the last decision, and sel_ref switches to trig on the next
-falling reference edge. Six cycles later, when the reference pulses have left
-the line, out_en and cal_done rise. The clock gate then stops the search
-clock, so only the reference buffer runs at 312.5 MHz in operation. A new
-reset clears cal_done and opens the gate again.
+pd_en falls with the last decision, and sel_ref switches to trig on a
+falling reference edge one and a half cycles later. Six cycles after the
+last decision, when the reference pulses have left the line, out_en and
+cal_done rise. The clock gate then stops the search clock, so only the
+reference buffer runs at 312.5 MHz in operation. A new reset clears cal_done
+and opens the gate again.
 
 The calibration takes the rising reference edges given in the following
 table.
@@ -418,9 +420,9 @@ table.
 Phase                  Rising edges    Content
 =====================  ==============  =========================================
 Reset synchroniser     2               rst_n release reaches the search
-Search                 37              six bits, seven cycles for the first
+Search                 43              six bits, eight cycles for the first
 Drain                  6               sel_ref low, the line empties
-Total                  45              141.4 ns from reset release
+Total                  51              160.6 ns from reset release at tt
 =====================  ==============  =========================================
 
 5.2 Codes and time per corner
@@ -428,7 +430,7 @@ Total                  45              141.4 ns from reset release
 
 The calibration at each corner is summarised in the following table, from
 the top bench (whole circuit, logic under co-simulation) and the trim search
-of the steps bench, both in the CI run of 2026-12-21, commit 3cf8da3
+of the steps bench, both in the CI run of 2026-12-21, commit 3fb4f0c
 (schematic, fine_line extracted). The trim search finds the code whose span
 lies nearest 3.2 ns by direct simulation, and the search of the logic lands
 within one code of it.
@@ -436,25 +438,21 @@ within one code of it.
 =============  ==========  =========  ===========  ==========  =========
 Corner         Final code  Span (ns)  Time (ns)    cal_fail    Trim code
 =============  ==========  =========  ===========  ==========  =========
-tt             12          3.194      141.4        0           12
-slow           40          3.195      141.4        0           39
-slow_cold      49          3.194      141.4        0           48
-fast           5           3.192      141.4        0           5
+tt             12          3.194      160.6        0           12
+slow           40          3.195      160.6        0           39
+slow_cold      49          3.194      160.6        0           48
+fast           5           3.192      160.6        0           5
 =============  ==========  =========  ===========  ==========  =========
 
 The limit of the calibration time is 200 ns and that of the span 3.104 to
-3.296 ns. The whole circuit with the present logic (clock gate, code register
-and fine decoder) and the tail buffer gave the same code 12, a span of
-3.194 ns and a calibration time of 141.4 ns at tt, with 1.941 mW (top bench,
-``signoff sim`` of 2026-12-21, schematic with fine_line extracted). Its
-calibration sequence is shown in the following figure.
+3.296 ns. The calibration sequence at tt is shown in the following figure.
 
 .. figure:: calibration.png
 
    DAC code, reset, select, status and trigger against time at tt (top
-   bench, ``signoff sim`` of 2026-12-21 with the present logic, schematic
-   with fine_line extracted). The dashed lines mark reset release and
-   cal_done.
+   bench, ``signoff sim`` of 2026-12-21 with the logic of this datasheet,
+   schematic with fine_line extracted). The dashed lines mark reset release
+   and cal_done.
 
 6 Electrical characteristics
 ============================
@@ -479,7 +477,7 @@ fast       ff       1.98 V  -40 C   low R, C
 
 The following table gives every row of the specification and the project's
 own rows, with the limit, the result at each corner and the netlist that
-made it, from the CI run of 2026-12-21, commit 3cf8da3 (``signoff run
+made it, from the CI run of 2026-12-21, commit 3fb4f0c (``signoff run
 signoff/alchron.toml``). A blank cell is a corner that the row does not
 judge. A mismatch row gives the worst of its samples at each corner. In the
 netlist column, schematic means the kit's models with estimated junction
@@ -489,9 +487,15 @@ schematic. Rows marked not run had no bench in that run.
 
 .. include:: datasheet_results.rst
 
-The model, logic and flow rows are not run yet (section 10). Row
-tap_step_high is missed at slow_cold, by 2.2 ps in one of 10 samples, and the
-two stretch rows, fine_cover and supply_step, are missed at every corner.
+Every row is met at every corner that it judges, except row tap_step_high,
+which is missed at slow_cold by 2.2 ps in one of 10 samples, and the two
+stretch rows, fine_cover and supply_step, which are missed at every corner
+(section 10). The logic and flow rows come from benches that no corner bears
+on: the logic and reset benches run the RTL in Icarus, the first with the
+model at the four parameter sets of section 7, and the flow times its own
+slow and fast Liberty corners (section 8). The planted faults of the
+configuration (a mirror diode finger, a DAC leg of the wrong weight and a
+busy flag on the wrong edge of tail) each fail their row in the same run.
 
 The drawn fine section also passes its own configuration
 (``signoff/fine_line.toml``: DRC, LVS and fine_median on the extracted
@@ -500,26 +504,28 @@ layout alone) in the same CI run, with a median step of 1.165, 2.985 and
 
 Further figures of the same run, which no row judges, are given in the
 following table. The power row applies at tt only, and the power at fast
-exceeds 2 mW.
+exceeds 2 mW. The power is that of the analog core; the logic runs as RTL in
+the top bench, and its power from the flow is given beside it.
 
-==========================================  ======  ======  =========  ======  ====
-Figure                                      tt      slow    slow_cold  fast    Unit
-==========================================  ======  ======  =========  ======  ====
-Delay at coarse 0, fine 0 (steps)           2.943   4.262   4.359      2.153   ns
-Delay at coarse 31, fine 0 (steps)          6.051   7.382   7.473      5.247   ns
-Fine range on the path at coarse 31         41.1    52.6    94.6       29.0    ps
-Average power at 100 MHz (top)              1.937   1.850   1.803      2.234   mW
-Largest fine unit step (fine)               1.445   1.958   3.654      1.108   ps
-Fine range, codes 0 to 32 (fine)            37.5    53.0    96.0       28.1    ps
-==========================================  ======  ======  =========  ======  ====
+===============================================  ======  ======  =========  ======  ====
+Figure                                           tt      slow    slow_cold  fast    Unit
+===============================================  ======  ======  =========  ======  ====
+Delay at coarse 0, fine 0 (steps)                2.943   4.262   4.359      2.152   ns
+Delay at coarse 31, fine 0 (steps)               6.051   7.383   7.473      5.246   ns
+Fine range on the path at coarse 31 (steps)      42.0    53.1    94.5       28.8    ps
+Average power at 100 MHz, analog core (top)      1.941   1.854   1.807      2.239   mW
+Logic power during calibration (flow)            0.502                              mW
+Largest fine unit step (fine)                    1.445   1.958   3.654      1.108   ps
+Fine range, codes 0 to 32 (fine)                 37.5    53.0    96.0       28.1    ps
+===============================================  ======  ======  =========  ======  ====
 
 6.3 Curves
 ----------
 
-The curves come from ``signoff sim`` runs of 2026-12-21 on the present core,
-which carries the tail buffer, with the fine section on its extracted
-netlist and the rest on the schematic. The steps runs gave the figures of the
-following table, within 1.6 ps of the CI run above.
+The curves come from ``signoff sim`` runs of 2026-12-21 on the core of this
+datasheet, with the fine section on its extracted netlist and the rest on the
+schematic. The steps runs gave the figures of the following table, the same
+as those of the CI run above to the digits shown.
 
 =====================================  ======  ======  =========  ======  ====
 Figure (steps bench)                   tt      slow    slow_cold  fast    Unit
@@ -555,114 +561,134 @@ loads it with the output gate and buffer.
 7 Model results
 ===============
 
-The real-number model (alchron_analog in model/, with alchron_logic) takes its
-parameters from block runs at each corner and carries the sweeps that are
-too long for transistors. Its agreement with the transistors is judged by
-rows model_code (within one DAC code) and model_delay (within 10 ps at the
-top code) in section 6.2.
+The real-number model (alchron_analog in model/, with the search of
+alchron_cal) reads like the equations of the core. The starve current is
+the DAC current measured at each code times the mirror gain. The cell delay
+is t_floor + Q / I + S / I^2 + U / I^3, fitted on the transistor spans at
+codes 0, 16, 32, 48 and 63 (the trim code left out, design notes 7.1). Tap
+k rises the launch delay plus k + 1 cell delays after the line input. The
+detector compares t32 with the clock branch through its aperture and
+branch offset, and the output path adds the mux, the fine section at code
+0 less the step of each biased unit, and the gate and buffer.
+
+The model bench (``model``) makes every block run that the model needs at
+the corner that it is given, writes the parameters, runs the model's
+calibration in Icarus and compares it with the transistor core. Its
+figures are given in the following table, from ``signoff sim
+signoff/alchron.toml model`` at each corner on 2026-12-21 (``make
+model-params``; schematic with fine_line extracted). The trim code is the
+code whose transistor span lies nearest 3.2 ns. The delays are compared
+with both DAC codes at the trim code. The CI figures of rows model_code,
+model_delay and model_dac_dnl are in section 6.2.
+
+=============  ==========  =========  ==========  ============  ===========
+Corner         Model code  Trim code  Code error  Delay error   DNL (LSB)
+=============  ==========  =========  ==========  ============  ===========
+tt             12          12         0           1.68 ps       0.0011
+slow           40          39         1           0.41 ps       0.0012
+slow_cold      49          48         1           1.99 ps       0.0022
+fast           4           5          1           0.62 ps       0.0010
+=============  ==========  =========  ==========  ============  ===========
+
+The search keeps the largest code whose span lies above the detector
+threshold, and the trim search takes the nearest code, so the two differ
+by one code where the threshold lies between them (design notes 7.4). The
+limits are one code and 10 ps.
 
 7.1 Code space
 --------------
 
-The model runs every pair of coarse code 0 to 31 and fine code 0 to 32 at
-each corner after its own calibration, 1,056 codes in all. The results will
-be given in the following table, from ``doc/runs/model_codes.txt``. Fine
-cover is the fine range over the largest coarse step, as in row fine_cover.
+The model runs every pair of coarse code 0 to 31 and fine code 0 to 32
+after its own calibration at each corner, 1,056 codes a corner, with one
+trigger a code (``make model-codes``, ``doc/runs/model_codes.txt``). The
+results are given in the following table. The LSB is the end-point step,
+DNL and INL are in that LSB, and the gap is the largest delay interval that
+no code reaches, because 32 fine units do not cover a coarse step (row
+fine_cover). The model has one mux delay for every tap, so its coarse steps
+are equal; the tap-to-tap skew of the mux is judged on transistors (rows
+coarse_step_low, coarse_step_high and the tap_steps rows).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 12 10 14 14 14 12 12 12
-
-   * - Corner
-     - DAC code
-     - Delay at 0, 0 (ns)
-     - Delay at 31, 0 (ns)
-     - Coarse step, least to greatest (ps)
-     - Median fine step (ps)
-     - Smallest fine step (ps)
-     - Fine cover
-   * - tt
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
-   * - slow
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
-   * - slow_cold
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
-   * - fast
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
+=============  ====  ==========  ===========  ==========  ===========  ===========  ==========
+Corner         Code  d(0,0) ns   d(31,0) ns   Coarse ps   Fine ps      Fine DNL     Gap ps
+=============  ====  ==========  ===========  ==========  ===========  ===========  ==========
+tt             12    2.943       6.040        99.92       1.174        -0.08 +0.21  62.4
+slow           40    4.255       7.350        99.84       1.646        -0.04 +0.16  47.2
+slow_cold      49    4.357       7.453        99.90       2.982        -0.04 +0.23  4.5
+fast           4     2.156       5.296        101.28      0.882        -0.25 +0.26  73.1
+=============  ====  ==========  ===========  ==========  ===========  ===========  ==========
 
 7.2 Mismatch
 ------------
 
-The model calibrates each mismatch sample and then runs its code space.
-Its results will be given in the following table, from
-``doc/runs/model_mismatch.txt``.
+The model calibrates 1,000 drawn parts at tt and at slow_cold with a fixed
+seed (``make model-mismatch``, ``doc/runs/model_mismatch.txt``). Each part
+draws the delay of every chain cell (sigma 0.9 %), the error of each DAC leg
+(unit sigma 0.012 LSB), the detector aperture (sigma 1.48 ps), the branch
+offset (sigma 4.99 ps) and the mirror gain (sigma 1.12 %), taken from the
+transistor mismatch runs (``make mismatch``, 10 samples at tt) and the
+tap_steps runs (design notes 6.2). The results are given in the following
+table. The span error is t0 to t32 at the final code against 3.2 ns, and
+the limit is 3 % (96 ps).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 12 10 16 16 16 16 14
+=============  =====  ===========  ===============  ===============  ==========
+Corner         Parts  Final code   Span error mean  Span error       cal_fail
+                                   and sigma (ps)   range (ps)
+=============  =====  ===========  ===============  ===============  ==========
+tt             1000   10 to 14     +12.3, 11.3      -15.5 to +38.8   0
+slow_cold      1000   45 to 52     -1.7, 6.2        -20.3 to +16.5   0
+=============  =====  ===========  ===============  ===============  ==========
 
-   * - Corner
-     - Samples
-     - Final code, least to greatest
-     - Span sigma (ps)
-     - Coarse step, least to greatest (ps)
-     - Fine step sigma (ps)
-     - cal_fail samples
-   * - tt
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
+No part ends outside 3 % or at code 0 or 63.
 
 8 Logic
 =======
 
 The logic is synthesised to sky130_fd_sc_hd cells and placed and routed by
-the kit's stock OpenROAD flow. The search runs on the gated reference clock
-(3.2 ns period). The code register runs on trig and tail, and the fine
-decoder is combinational. pd_fast changes 0.1 to 0.35 ns after the rising
-reference edge and is captured on the falling edge (design review R7). Timing
-is checked at the slow and fast corners with a 5 % derate. The flow has not
-been run yet.
+the kit's stock OpenROAD flow (``flow`` bench, ``flow/``). The search runs on
+the gated reference clock (3.2 ns period), with the kit's integrated clock
+gate. The code register runs on trig and tail, which the flow times as
+clocks of their own at the 100 MHz trigger rate, asynchronous to the
+reference. The fine decoder is combinational. pd_fast changes 0.1 to 0.35
+ns after the rising reference edge and is captured on the falling edge
+(design review R7 and R20). Timing is checked at the slow (ss, 1.60 V, 100 C)
+and fast (ff, 1.95 V, -40 C) Liberty corners of the kit with a 5 % derate,
+one corner at a time.
 
-The flow results will be given in the following table.
+The flow results are given in the following table, from ``signoff sim
+signoff/alchron.toml flow`` of 2026-12-21 (routed layout, Liberty timing).
+The CI figures of rows flow_violations, flow_setup and flow_hold are in
+section 6.2.
 
 =============================================  ===========  ====
 Figure                                         Value        Unit
 =============================================  ===========  ====
-Standard cells                                 not yet run
-Cell area                                      not yet run  um2
-Worst setup slack, slow and fast, 5 % derate   not yet run  ns
-Worst hold slack, slow and fast, 5 % derate    not yet run  ns
-Routing and antenna violations                 not yet run
-Power during calibration, typical corner       not yet run  uW
+Standard cells after synthesis                 162
+Cell area after synthesis                      1,533        um2
+Worst setup slack, slow corner                 0.138        ns
+Worst setup slack, fast corner                 1.253        ns
+Worst hold slack, slow corner                  0.463        ns
+Worst hold slack, fast corner                  0.156        ns
+Routing and antenna violations                 0
+Power during calibration, typical corner       502          uW
 =============================================  ===========  ====
+
+The power is the flow's estimate at tt with the reference clocking the
+search, so it holds during the 160 ns of calibration. In operation the
+clock gate stops the search registers; the logic power in operation was not
+reported by the flow. The whole-circuit bench runs the logic as RTL, so its
+power (row power) counts the analog core alone.
+
+At the slow corner sel_ref reaches the core 0.84 ns into the high phase of
+the reference, and the flow times that path over two cycles (design review
+R21). The last reference pulse can then enter the line cut short; it leaves
+the line before out_en rises and gives no output.
+
+The logic bench (``logic``) runs the model with the logic in Icarus at the
+four parameter sets of tests/cases: calibration order and time, pd_fast held
+at 0 and at 1 (cal_fail must rise), reset during the search, coarse code
+writes before, during and after a pulse, the fine decoder at codes 0, 1, 31,
+32 and above, and the clock gate. The reset bench (``reset``) checks every
+output for unknown values after reset and through the first cycles.
 
 9 Layout of the fine section
 ============================
@@ -677,7 +703,7 @@ at the left end.
 
 The block measures 7,850 um2 with 549 fF of extracted wiring. It is clean in
 DRC, matches its schematic in LVS and passes fine_median on its extracted
-netlist at tt, slow_cold and fast (CI run of 2026-12-21, commit 3cf8da3). The
+netlist at tt, slow_cold and fast (CI run of 2026-12-21, commit 3fb4f0c). The
 layout is shown in the following figure.
 
 .. figure:: fine_line_layout.png
@@ -689,7 +715,9 @@ layout is shown in the following figure.
 =============
 
 The items of ``signoff/pending`` are listed in the following table. Each is
-printed by every sign-off run until it is met.
+printed by every sign-off run until it is met. Every part of the
+specification is built; the items are figures that are measured and not
+met, and the two stretch rows.
 
 .. list-table::
    :header-rows: 1
@@ -697,15 +725,6 @@ printed by every sign-off run until it is met.
 
    * - Item
      - State
-   * - Model rows
-     - The real-number model and its bench are not built yet, so rows
-       model_code and model_delay are not run.
-   * - Logic bench and reset test
-     - The self-checking bench around the model comes with the model, and
-       the Icarus reset test is not written yet.
-   * - Flow
-     - The OpenROAD flow script of the logic is not written yet, so the
-       violation, setup and hold rows are not run.
    * - Coarse step under mismatch
      - The largest step is 122.2 ps at slow_cold (sample 5, tap 25 to 26)
        against 120 ps, and 112.0 ps at tt. Six sizings are recorded in the
@@ -716,10 +735,9 @@ printed by every sign-off run until it is met.
        passives, against 0.1 step.
    * - Detector branch mismatch
      - The launch offset has a 3 sigma of 15.0 ps against the 10 ps budget
-       (10 samples at tt). The span limit is met with the measured span step.
-   * - Planted faults
-     - The circuit fault that moves a figure of the model and the logic
-       fault are not built yet.
+       (10 samples at tt). The span limit is met with the measured span step,
+       and the model's mismatch sweep keeps every part within 39 ps of
+       3.2 ns (section 7.2).
    * - Fine cover (stretch)
      - 32 fine units cover 0.28 (fast) to 0.91 (slow_cold) of the largest
        coarse step, against 1.

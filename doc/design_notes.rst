@@ -360,3 +360,111 @@ samples read steps of -30.5 to -31.5 ps, and the sigma of 30 samples was
 0.29 to 0.41 ps. Fix: the first trigger comes 300 ns after the start. The 30
 samples then read 1.06 to 1.29 ps with a sigma of 0.053 ps (fine_mc, tt,
 extracted fine section).
+
+7 Real-number model
+===================
+
+Figures in this section come from the model bench (``signoff sim
+signoff/alchron.toml model``, one sample) and its block runs on the
+schematic with the fine section extracted, unless a note says otherwise.
+
+7.1 Cell law of the model
+-------------------------
+
+The law t_cell = t_floor + Q / I, fitted on the spans at codes 0, 32 and 63,
+read the span at code 12 at tt as 3164.6 ps against 3195.7 ps on transistors,
+so the delay at the top code came out 30 ps off. The unstarved part of the
+cell delay grows as the starve current falls, because the input edge of each
+cell slows with it; a 1 / I^2 term still left 10 ps at slow_cold, code 48.
+Fix: t_cell = t_floor + Q / I + S / I^2 + U / I^3, fitted by least squares
+on codes 0, 16, 32, 48 and 63, leaving out the trim code. At the trim code
+the fitted span lies within 3.4 ps of the transistor span at every corner.
+
+7.2 Delay compared at the model's own code
+------------------------------------------
+
+The first bench compared the delay at the top code with the model at its
+own calibrated code. At tt the transistor span at code 12 (3195.4 ps) lies
+0.7 ps above the model's detector threshold, so a 3 ps fit error moved the
+model's search to code 11 and its top delay 30 ps away. Fix: the delay is
+compared with the model's DAC held at the transistor trim code; row
+model_code judges the code difference on its own.
+
+7.3 Run time of the model bench
+-------------------------------
+
+A separate deck for the calibration-mode run loaded the core a second time,
+and runs of fixed length simulated idle time after the last edge. Fix: the
+reference, the select and the enable are alterable sources of one core
+deck, each run stops at its last edge, and the fine runs use trtol = 1,
+which keeps the steps within 0.08 ps of a run at reltol = 1e-5 in a fifth
+of the time. The bench takes about 5 minutes a corner (309 s at slow_cold).
+
+7.4 Search against trim code
+----------------------------
+
+The search keeps the largest code whose span lies above the detector
+threshold, while the trim search of the transistor core takes the code
+whose span lies nearest 3.2 ns. Where the two differ, they differ by one
+code: code_error is 1 at slow, slow_cold and fast, and 0 at tt (model codes
+12, 40, 49 and 4 against trim codes 12, 39, 48 and 5). At fast the
+transistor core at code 5 with settled bias also reads pd_fast high, as the
+model does, so the code 5 of the whole-circuit run comes from the bias
+settling during the search. This was not run further.
+
+8 Logic and flow
+================
+
+Figures in this section come from the flow bench (``signoff sim
+signoff/alchron.toml flow``, the stock OpenROAD flow on sky130hd), the logic
+and reset benches in Icarus, and the whole-circuit bench at tt.
+
+8.1 Output width of the co-simulation
+-------------------------------------
+
+The first whole-circuit run with the full logic had every logic output
+stuck high. The Icarus shim of d_cosim reads at most 32 bits of a port, and
+the outputs were one 48-bit vector. Fix: the wrapper splits the outputs into
+three ports of 16 bits.
+
+8.2 Clock gate latch
+--------------------
+
+The clock tree builder clocked the separate enable latch of the clock gate
+1.3 ns late, level with the gated registers, and the gating check failed by
+0.05 ns at the slow corner. Fix: in the flow the gate maps to the kit's
+integrated clock gate (sky130_fd_sc_hd__dlclkp_1); the RTL keeps the latch
+and AND gate for simulation.
+
+8.3 Half-cycle path from the detector sample
+--------------------------------------------
+
+The path from the falling-edge sample of pd_fast into the search failed
+setup by 0.57 ns at the slow corner (ss, 1.60 V, 100 C, 5 % derate). Fix: a
+second flop on the rising edge holds the sample, and the wait is seven
+cycles a bit, which keeps four cycles for the bias. Calibration takes 51
+rising reference edges instead of 45, 160.6 ns at tt (top). The path from the search
+state to sel_ref was also a half cycle with logic in it; sel_ref now follows
+a registered copy of the state.
+
+8.4 sel_ref and bias time at the slow corner
+--------------------------------------------
+
+At the slow corner sel_ref reaches the core 0.84 ns into the high phase of
+the reference, not within its low phase, so the last reference pulse can
+enter the line cut short. out_en rises about 4.5 cycles later, after the
+pulse has left the line, so it gives no output. The flow times the path
+over two cycles, with the reason in the constraints. dac reaches its port
+2.57 ns after the reference edge, which leaves the bias about 10.2 ns of the
+12.8 ns wait; mirror_settle measured 9.1 ns at slow and 10.1 ns at the worst
+crossing. A latch in the input select, open while the reference is low,
+would remove both margins; it is not built. The whole-circuit bench runs the
+RTL with 10 ps bridges and does not show these gate delays.
+
+8.5 Reset at time zero in Icarus
+--------------------------------
+
+A reset that starts low gives no falling edge in Icarus, so the flops
+clocked by trig and tail stayed unknown. The reset bench drives reset from
+unknown to 0, as at power-up. With the reset of the code register removed
+the bench reports 5 unknown outputs.

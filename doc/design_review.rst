@@ -11,9 +11,9 @@ Alchron design review
 
 The plan was reviewed before design work, and a second review of the plan
 followed. The first review found R1 to R11, the second R12 to R15, and a
-review of the first landed circuit R16 to R19. The following table gives each
-failing case, its severity, the fix, and the test or run that covers it with
-its result. Results are from schematic runs, except for the fine section,
+review of the first landed circuit R16 to R19. The flow of the full logic
+brought R20 and R21. The following table gives each failing case, its
+severity, the fix, and the test or run that covers it with its result. Results are from schematic runs, except for the fine section,
 which is drawn and judged on its extracted netlist. "CI" means the
 ``signoff run`` of ``.ci/run`` at the corners tt, slow, slow_cold and fast.
 
@@ -45,7 +45,7 @@ which is drawn and judged on its extracted netlist. "CI" means the
      - The one-sided search error, the DAC DNL and the detector aperture add in the span; at code 20 the total reaches about 100 ps against 96 ps.
      - Serious
      - DNL 0.25 LSB or less at every carry. The detector races data against its own clock, which puts the aperture near zero (design notes 3.1). Both detector branches hold the same select, launch delay, cell 0 and tap buffer, so the launch offset is near zero at every corner; the one-sided error is one LSB of span, 0.3 to 1.3 % (design notes 1.5).
-     - pd_aperture, 1 ps sweep (make char-pd): aperture -2.2, -2.7, -3.2 and -1.7 ps at tt, slow, slow_cold and fast. dac_dnl (make char-dnl): worst carry 0.0032, 0.0079 and 0.0027 LSB at tt, slow_cold and fast. front_skew (make char-front): launch offset -2.0, -1.9 and -1.9 ps at tt, slow_cold and fast. top span and code at every corner in CI: span 3.187 ns at fast to 3.203 ns at slow, against 3.104 to 3.296 ns, met (CI, schematic).
+     - pd_aperture, 1 ps sweep (make char-pd): aperture -2.2, -2.7, -3.2 and -1.7 ps at tt, slow, slow_cold and fast. dac_dnl (make char-dnl): worst carry 0.0032, 0.0079 and 0.0027 LSB at tt, slow_cold and fast. front_skew (make char-front): launch offset -2.0, -1.9 and -1.9 ps at tt, slow_cold and fast. top span and code at every corner in CI: span 3.187 ns at fast to 3.203 ns at slow, against 3.104 to 3.296 ns, met (CI, schematic). The model bench holds the DAC DNL over every code to 0.25 LSB at every corner (row model_dac_dnl, CI), and the planted fault dac_leg_weight (the 8-LSB leg built from nine units) fails it. The model's mismatch sweep (make model-mismatch, 1,000 parts at tt and slow_cold, mismatch sigmas from make mismatch) gives span errors of -15.5 to +38.8 ps at tt and -20.3 to +16.5 ps at slow_cold, no cal_fail (model).
    * - R5
      - t0 is driven by the select while t1 to t31 are starved cells, and the selected mux leaf loads only its own tap, so the step from tap 0 to tap 1 comes to 120 to 130 ps.
      - Moderate
@@ -60,7 +60,7 @@ which is drawn and judged on its extracted netlist. "CI" means the
      - pd_fast changes 0.1 to 0.35 ns after the rising reference edge, on which the logic also samples it, and no timing check covers the path.
      - Moderate
      - pd_fast is captured on the falling reference edge in alchron_cal and used on the next rising edge. The flow is to constrain the path with an input delay.
-     - top at slow_cold in CI: calibrated to code 60 with a span of 3.201 ns, met (CI, schematic). pd_aperture resolution 183, 296, 287 and 132 ps at tt, slow, slow_cold and fast. The flow script is not written yet (pending).
+     - top at slow_cold in CI: calibrated to code 60 with a span of 3.201 ns, met (CI, schematic). pd_aperture resolution 183, 296, 287 and 132 ps at tt, slow, slow_cold and fast. The flow constrains pd_fast with an input delay of 0.1 to 0.35 ns after the rising edge (row flow_setup, CI); the path into the search needed a second stage (R20).
    * - R8
      - A 600 ns whole-circuit run of about 1,000 BSIM4 devices takes about 19 minutes, so CI cannot hold four corners in 30 minutes.
      - Moderate
@@ -70,7 +70,7 @@ which is drawn and judged on its extracted netlist. "CI" means the
      - If iref arrives late or the right code lies outside the range, the search ends at 0 or 63 and cal_done rises with a span 28 % short, and nothing shows it.
      - Moderate
      - cal_fail rises with cal_done when the final code is 0 or 63.
-     - top prints cal_fail at every corner (row cal_flag): low at all four corners, final codes 18, 49, 60 and 10 (CI, schematic). The logic bench with pd_fast stuck at 0 and at 1, and the top run with iref late, are not run yet; the logic bench comes with the model (pending).
+     - top prints cal_fail at every corner (row cal_flag): low at all four corners, final codes 18, 49, 60 and 10 (CI, schematic). The logic bench holds pd_fast at 0 and at 1 at four model corners and fails unless cal_fail rises with cal_done (row logic_bench, failures 0, CI, model). The top run with iref late was not run.
    * - R10
      - Both stretch rows are out of reach as planned: 32 fine units cover about 40 ps of a 100 ps coarse step, and a 50 mV supply step moves the starved chain and the unstarved path by tens of picoseconds.
      - Moderate
@@ -99,8 +99,8 @@ which is drawn and judged on its extracted netlist. "CI" means the
    * - R15
      - A coarse code change between triggers while a later tap is still high produces a second output pulse.
      - Moderate
-     - The coarse code may change only 4 ns or more after trig falls, when every tap is low at every corner.
-     - steps changes the code from 0 to 31 4 ns after trig falls and counts trig_out rises (row code_change): no extra rise at any of the four corners (CI, schematic).
+     - The coarse code reaches the mux through a register that follows coarse_code only while the line is idle. A busy flag is set by the rising edge of trig and cleared by the falling edge of tail, a buffer of t32 (tail_buffer on tap32, with a copy on the detector clock branch so that both detector inputs carry the same load). A code written during a pulse takes effect from the next trigger.
+     - logic bench (row logic_bench): code writes before, during and after the pulse at the four model corners, exactly one trig_out per trigger with the old or the new code's delay, failures 0 (CI, model). Planted fault busy_flag_edge (busy cleared on the rising edge of tail) fails the row (CI). steps changes the code from 0 to 31 4 ns after trig falls on transistors and counts trig_out rises (row code_change): no extra rise at any corner (CI, schematic).
    * - R16
      - The coarse step rows are judged without mismatch, with nominal extremes of 96.0 and 111.9 ps at slow_cold. The mux showed 13 to 24 ps of tap-to-output skew over 10 mismatch samples at tt, and a step from tap k to k + 1 crosses two independent tap buffers and leaf gates, so a step can exceed 120 ps.
      - Serious
@@ -115,20 +115,32 @@ which is drawn and judged on its extracted netlist. "CI" means the
      - out_en rose with cal_done whatever the gate input held, so a trigger in flight when out_en rose gave a trig_out rise at cal_done, and a reset in operation could cut a pulse to a runt.
      - Moderate
      - out_gate passes out_en through a latch that is open only while its input is low, so out_en changes only between pulses. Reset in operation is asserted only while trig is low (README rules table).
-     - top adds a 5 ns trigger at 143.7 ns, after sel_ref switches, whose pulse is at out_gate when out_en rises; the bench fails unless out_en rises inside that pulse (early_margin_ns). out_en rises 1.80, 0.55, 0.46 and 2.55 ns inside that pulse at tt, slow, slow_cold and fast, and row early_output counts no trig_out rise before the first trigger after calibration at any corner (CI, schematic).
+     - top adds a 5 ns trigger at 162.9 ns (143.7 ns before the search took a seventh cycle a bit, R20), after sel_ref switches, whose pulse is at out_gate when out_en rises; the bench fails unless out_en rises inside that pulse (early_margin_ns). out_en rises 1.80, 0.55, 0.46 and 2.55 ns inside that pulse at tt, slow, slow_cold and fast, and row early_output counts no trig_out rise before the first trigger after calibration at any corner (CI, schematic).
    * - R19
      - CI took 42 to 53 minutes against its aim of 30, before the drawn block's configuration was added.
      - Moderate
      - top and steps use the KLU solver; the fine benches keep the default solver; the two configurations run side by side.
-     - Run times in section 2. CI took 49 and then 42 minutes on the clean-clone runs of this landing, against the aim of 30 (section 2).
+     - Run times in section 2. CI took 49 and then 42 minutes on the clean-clone runs of the landing that brought the drawn block, and 78 minutes once the model, the logic benches, the flow and two more faults were added, against the aim of 30 (section 2). Not met, and recorded.
+   * - R20
+     - The falling-edge sample of pd_fast fed the search across half a reference cycle, and the path failed setup by 0.57 ns at the slow corner with a 5 % derate. The path from the search state to sel_ref was a half cycle with logic in it too.
+     - Serious
+     - A second flop on the rising edge holds the sample, and the search waits seven cycles a bit, which keeps four cycles for the bias. sel_ref follows a registered copy of the search state. Calibration takes 51 rising reference edges instead of 45, 160.6 ns instead of 141.4 ns at tt (design notes 8.3).
+     - flow (rows flow_setup, flow_hold, flow_violations): CI figures in the results of the README. top cal_time at every corner (row cal_time, limit 200 ns), CI.
+   * - R21
+     - At the slow corner sel_ref reaches the core 0.84 ns into the high phase of the reference, so the last reference pulse can enter the line cut short, and dac reaches its port 2.57 ns after the reference edge, which leaves the bias about 10.2 ns of its 12.8 ns wait.
+     - Moderate
+     - None built. The cut pulse leaves the line about 4.5 cycles before out_en rises, so it gives no output; the flow times the sel_ref path over two cycles. mirror_settle needs 9.1 ns at slow and 10.1 ns at the worst crossing, within the 10.2 ns. A latch in the input select, open while the reference is low, is the route (design notes 8.4).
+     - flow timing at slow and fast. mirror_settle at slow (make char-mirror) and at the crossings (make crossings). The whole-circuit bench runs the RTL behind 10 ps bridges and does not simulate these gate delays.
 
 2 Run times
 ===========
 
-The following table gives the wall-clock time of each bench in the first
-clean-clone CI run of this landing, on this machine of eight cores, with the
-benches sharing the cores (R8, R19). The solver comparison ran top and steps
-at tt twice on the same deck, side by side.
+The following table gives the wall-clock time of each bench in the
+clean-clone CI run of 2026-12-21, commit 3fb4f0c, on this machine of eight
+cores, with the benches sharing the cores (R8, R19). The times of the
+landing before it, which had no model, logic benches or flow, are given in
+brackets. The solver comparison ran top and steps at tt twice on the same
+deck, side by side.
 
 .. list-table::
    :header-rows: 1
@@ -138,34 +150,43 @@ at tt twice on the same deck, side by side.
      - Time
      - Content
    * - top
-     - 16 to 21 min a corner
-     - 261 ns whole circuit at a 10 ps step limit, logic under d_cosim, KLU. At tt the default solver took 1,528 s and KLU 1,002 s, with equal figures (span 3.1916 ns, code 18, power 1.6726 mW).
+     - 23 to 32 min a corner (16 to 21)
+     - 281 ns whole circuit at a 10 ps step limit, the whole logic under d_cosim, KLU. At tt the default solver took 1,528 s and KLU 1,002 s, with equal figures (span 3.1916 ns, code 18, power 1.6726 mW; first landing).
    * - steps
-     - 18 to 23 min a corner
+     - 27 to 34 min a corner (18 to 23)
      - six or seven trim runs at 10 ps, then the delay path at 20 ps, KLU. At tt the default solver took 2,123 s and KLU 1,317 s; the smallest step moved by 0.05 ps and every other figure was equal.
+   * - model
+     - 7.5 to 9 min a corner
+     - DAC at 64 codes, trim search, fit spans and paths, detector bisection and fine codes 0 to 32 on transistors, then the model in Icarus
    * - fine
-     - 4 to 6 min a corner (8 min in fine_line.toml)
+     - 12 to 14 min a corner (4 to 6)
      - codes 0 to 32 on the extracted fine section, default solver: KLU was 13 % faster but moved single steps by 0.015 ps (design notes 5.4)
    * - fine_mc
-     - 22 s a sample, 30 samples
+     - about 1 min a sample, 30 samples (22 s)
      - two triggers, one unit in the middle of the extracted fine section
    * - tap_steps
-     - about 4 min a sample, 20 samples
+     - 5.3 to 6.8 min a sample, 20 samples (about 4 min)
      - 32 tap runs from the operating point, KLU
    * - dac_range
-     - 44 s a run, 14 runs
+     - 37 to 51 s a run, 14 runs
      - spans at codes 63 and 0
+   * - logic, reset, flow
+     - 11 s, 1 s and 4.6 min
+     - RTL with the model at four parameter sets, RTL reset test, stock OpenROAD flow on two cores
    * - CI, whole
-     - 49 min, then 42 min
-     - unit tests, layout, then both configurations side by side (whole-circuit spec check 2,883 s in the first run); the second run gave the whole circuit every core
+     - 78 min (42 min)
+     - unit tests, layout, then both configurations side by side: whole-circuit spec check 3,632 s and its three faults 981 s
 
-KLU cut top and steps by about 35 %, but the benches of this landing
-(tap_steps alone takes about 84 minutes of one core) bring the simulation to
-about 300 core-minutes, against the 240 that eight cores give in 30 minutes.
-CI therefore misses its aim, by 12 minutes in the last run. The configurations
-now run side by side with every core given to the whole circuit, which
-removes the idle cores of the first run. Further cuts need shorter benches
-(for example fewer taps in tap_steps per run), not fewer corners or samples.
+Each transistor bench took 40 to 160 % longer than in the run before,
+although only top changed in length (by 8 %) and in size (the logic's 37
+more outputs behind bench inverters). In that CI run the flow's two cores and
+the fine section's configuration ran beside the eight jobs of the whole
+circuit, and runs outside CI took one to two more cores for about 20
+minutes; the cause of the rest of the slowdown was not analysed. The model
+bench and the faults on it add about 60 core-minutes. CI misses its aim of
+30 minutes by 48 minutes in this run. Further cuts need shorter benches (for
+example fewer taps in tap_steps a run, or a shorter trim in steps), not
+fewer corners or samples.
 
 3 Span error budget
 ===================

@@ -89,6 +89,19 @@ def test_layout_netlist_is_extracted_layout(tmp_path):
     assert table["fine_median"][-1] == "extracted layout"
 
 
+@pytest.mark.parametrize("row, text", [("logic_bench", "RTL with the model"),
+                                       ("logic_reset", "RTL"),
+                                       ("flow_setup", "routed layout, Liberty")])
+def test_configured_rows_name_their_source(tmp_path, row, text):
+    table = rows(tmp_path, HEADER + f"{row},tt,0.0,,configured\n")
+    assert table[row][-1] == text
+
+
+def test_model_rows_say_model_against_the_netlist(tmp_path):
+    table = rows(tmp_path, HEADER + "model_code,tt,1.0,,schematic\n")
+    assert table["model_code"][-1] == "model against schematic"
+
+
 def test_file_names_the_run_and_generator(tmp_path):
     path = write(tmp_path, HEADER + "power,tt,1.9,mW,schematic\n")
     output = tmp_path / "results.rst"
