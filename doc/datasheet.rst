@@ -33,11 +33,11 @@ synthesisable SystemVerilog). Their blocks are connected as shown below.
 
 .. code-block:: text
 
-    ref_clk ─► ref_buffer ─┬─► select copy ─► launch copy ─► cell 0 copy ─► tap buffer ───────────┐ clk_b
-                           │                                                                      ▼
-    trig ────────────────► input_select ─► launch_delay ─► cell 0 ─ t0 ─► cells 1..32 ─ t32 ─► phase_detector ─► pd_fast
-                                                                    │                    │
-                                                                    │ taps t0..t31       └─► tail_buffer ─► tail
+    ref_clk ─► ref_buffer ─┬─► select copy ─► launch copy ─► cell 0 copy ─► tap buffer ────────────────────────┐ clk_b
+                           │                                                                                   ▼
+    trig ────────────────► input_select ─► launch_delay ─► cell 0 ─ t0 ─► cells 1..32 ─ t32 ─► tap buffer ─┬─► phase_detector ─► pd_fast
+                                                                    │                                      └─► tail_buffer ─► tail
+                                                                    │ tap buffers on t0..t31
                                                                     ▼
                                                    coarse[4:0] ─► coarse_mux ─► fine_line ─► out_gate ─► out_buffer ─► trig_out
                                                                                     ▲            ▲
