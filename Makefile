@@ -9,8 +9,7 @@ PYTHON      ?= python3
 CONFIG      := signoff/alchron.toml
 BUILD       := build
 RTL_VVP     := $(BUILD)/rtl/alchron_logic_cosim.vvp
-RTL         := rtl/alchron_logic.sv rtl/alchron_cal.sv rtl/alchron_clock_gate.sv \
-               rtl/alchron_code_register.sv
+RTL         := $(sort $(wildcard rtl/*.sv))
 CHAR        := $(BUILD)/char
 
 .PHONY: all setup rtl test calibrate signoff pending clean

@@ -13,10 +13,7 @@ export PLATFORM           = sky130hd
 # Sources and constraints
 # ---------------------------------------------------------------------------
 
-export VERILOG_FILES      = $(ALCHRON_ROOT)/rtl/alchron_logic.sv \
-                            $(ALCHRON_ROOT)/rtl/alchron_cal.sv \
-                            $(ALCHRON_ROOT)/rtl/alchron_clock_gate.sv \
-                            $(ALCHRON_ROOT)/rtl/alchron_code_register.sv
+export VERILOG_FILES      = $(sort $(wildcard $(ALCHRON_ROOT)/rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
 # The clock gate maps to the kit's integrated gate
 export VERILOG_DEFINES    = -D OPENROAD_CLKGATE

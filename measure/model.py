@@ -33,7 +33,7 @@ import time
 
 import numpy as np
 
-from measure import steps, waves
+from measure import logic, steps, waves
 
 # ---------------------------------------------------------------------------
 # Settings
@@ -80,9 +80,7 @@ FINE_OPTIONS = "option trtol=1"
 FINE_COLUMNS = ["v(line_in)", "v(trig_out)"]
 
 ROOT         = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BENCH_FILES  = ["model/alchron_cal_bench.sv", "model/alchron_model.sv", "model/alchron_analog.sv",
-                "rtl/alchron_logic.sv", "rtl/alchron_cal.sv", "rtl/alchron_clock_gate.sv",
-                "rtl/alchron_code_register.sv"]
+BENCH_FILES  = ["model/alchron_cal_bench.sv", "model/alchron_model.sv", "model/alchron_analog.sv"]
 VVP_TIMEOUT  = 60
 
 
@@ -547,13 +545,10 @@ RESULT_LINE = re.compile(r"^(model_code|cal_fail|top_delay_ps|span_ps|delay)\s+(
 
 
 def compile_bench(folder):
-    """Compile the calibration bench; returns the vvp path."""
+    """Compile the calibration bench with the model and the RTL; returns the vvp path."""
     output = os.path.join(folder, "alchron_cal_bench.vvp")
-    sources = [os.path.join(ROOT, path) for path in BENCH_FILES]
-    result = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", output]
-                            + sources, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise waves.MeasureError("iverilog: " + (result.stderr.strip().splitlines() or ["failed"])[0])
+    logic.compile_bench([os.path.join(ROOT, path) for path in BENCH_FILES]
+                        + logic.rtl_sources(ROOT), output)
     return output
 
 
