@@ -2,13 +2,14 @@ fine line step at every code
 * ---------------------------------------------------------------------------
 * fine.sp    fine step over codes 0 to 32
 * ---------------------------------------------------------------------------
-* A last trigger repeats code 32, so the measurement shows its own
-* resolution.
+* One short run a code, each from the operating point at that code, then
+* code 32 once more with the trigger moved by 13 ps, so the measurement shows
+* its own resolution.
 .include "$ROOT/cells/fine_line.spice"
 .include "$ROOT/benches/bench_inverter.spice"
 
-.param window = 110n
-.csparam window = {window}
+.param trig_at = 100p
+.csparam level = {vdd}
 
 * ---------------------------------------------------------------------------
 * Supply
@@ -20,7 +21,7 @@ vdd    vdd   0  {vdd}
 * Trigger path
 * ---------------------------------------------------------------------------
 * A kit inverter and the mux output driver feed the line, as in the core.
-vtrig  trig  0  pulse(0 {vdd} 100n 30p 30p 5n {window})
+vtrig  trig  0  pulse(0 {vdd} {trig_at} 30p 30p 5n 20n)
 xsource  trig trig_b vdd 0 bench_inverter
 xdrive   trig_b line_in vdd 0 mux_buffer
 cw_in    line_in 0 5f     $ wire 50 um from the mux
@@ -39,43 +40,42 @@ cload  trig_out 0 30f     $ pulse generator input
 * ---------------------------------------------------------------------------
 * Enable and fine code
 * ---------------------------------------------------------------------------
-* Unit i is biased from window i + 1, so window k holds code k for 100 ns
-* before its trigger, as in operation. Each bit comes through 2 kohm, as
-* from a logic cell.
+* Each bit is a DC source through 2 kohm, as from a logic cell, set by alter
+* before its run.
 ven    en_src 0 {vdd}
 ren    en_src en 2k
-vf0   fs0   0 pulse(0 {vdd} {1*window} 30p 30p 10u 20u)
-vf1   fs1   0 pulse(0 {vdd} {2*window} 30p 30p 10u 20u)
-vf2   fs2   0 pulse(0 {vdd} {3*window} 30p 30p 10u 20u)
-vf3   fs3   0 pulse(0 {vdd} {4*window} 30p 30p 10u 20u)
-vf4   fs4   0 pulse(0 {vdd} {5*window} 30p 30p 10u 20u)
-vf5   fs5   0 pulse(0 {vdd} {6*window} 30p 30p 10u 20u)
-vf6   fs6   0 pulse(0 {vdd} {7*window} 30p 30p 10u 20u)
-vf7   fs7   0 pulse(0 {vdd} {8*window} 30p 30p 10u 20u)
-vf8   fs8   0 pulse(0 {vdd} {9*window} 30p 30p 10u 20u)
-vf9   fs9   0 pulse(0 {vdd} {10*window} 30p 30p 10u 20u)
-vf10  fs10  0 pulse(0 {vdd} {11*window} 30p 30p 10u 20u)
-vf11  fs11  0 pulse(0 {vdd} {12*window} 30p 30p 10u 20u)
-vf12  fs12  0 pulse(0 {vdd} {13*window} 30p 30p 10u 20u)
-vf13  fs13  0 pulse(0 {vdd} {14*window} 30p 30p 10u 20u)
-vf14  fs14  0 pulse(0 {vdd} {15*window} 30p 30p 10u 20u)
-vf15  fs15  0 pulse(0 {vdd} {16*window} 30p 30p 10u 20u)
-vf16  fs16  0 pulse(0 {vdd} {17*window} 30p 30p 10u 20u)
-vf17  fs17  0 pulse(0 {vdd} {18*window} 30p 30p 10u 20u)
-vf18  fs18  0 pulse(0 {vdd} {19*window} 30p 30p 10u 20u)
-vf19  fs19  0 pulse(0 {vdd} {20*window} 30p 30p 10u 20u)
-vf20  fs20  0 pulse(0 {vdd} {21*window} 30p 30p 10u 20u)
-vf21  fs21  0 pulse(0 {vdd} {22*window} 30p 30p 10u 20u)
-vf22  fs22  0 pulse(0 {vdd} {23*window} 30p 30p 10u 20u)
-vf23  fs23  0 pulse(0 {vdd} {24*window} 30p 30p 10u 20u)
-vf24  fs24  0 pulse(0 {vdd} {25*window} 30p 30p 10u 20u)
-vf25  fs25  0 pulse(0 {vdd} {26*window} 30p 30p 10u 20u)
-vf26  fs26  0 pulse(0 {vdd} {27*window} 30p 30p 10u 20u)
-vf27  fs27  0 pulse(0 {vdd} {28*window} 30p 30p 10u 20u)
-vf28  fs28  0 pulse(0 {vdd} {29*window} 30p 30p 10u 20u)
-vf29  fs29  0 pulse(0 {vdd} {30*window} 30p 30p 10u 20u)
-vf30  fs30  0 pulse(0 {vdd} {31*window} 30p 30p 10u 20u)
-vf31  fs31  0 pulse(0 {vdd} {32*window} 30p 30p 10u 20u)
+vf0   fs0   0 dc 0
+vf1   fs1   0 dc 0
+vf2   fs2   0 dc 0
+vf3   fs3   0 dc 0
+vf4   fs4   0 dc 0
+vf5   fs5   0 dc 0
+vf6   fs6   0 dc 0
+vf7   fs7   0 dc 0
+vf8   fs8   0 dc 0
+vf9   fs9   0 dc 0
+vf10  fs10  0 dc 0
+vf11  fs11  0 dc 0
+vf12  fs12  0 dc 0
+vf13  fs13  0 dc 0
+vf14  fs14  0 dc 0
+vf15  fs15  0 dc 0
+vf16  fs16  0 dc 0
+vf17  fs17  0 dc 0
+vf18  fs18  0 dc 0
+vf19  fs19  0 dc 0
+vf20  fs20  0 dc 0
+vf21  fs21  0 dc 0
+vf22  fs22  0 dc 0
+vf23  fs23  0 dc 0
+vf24  fs24  0 dc 0
+vf25  fs25  0 dc 0
+vf26  fs26  0 dc 0
+vf27  fs27  0 dc 0
+vf28  fs28  0 dc 0
+vf29  fs29  0 dc 0
+vf30  fs30  0 dc 0
+vf31  fs31  0 dc 0
 rf0   fs0   f0   2k
 rf1   fs1   f1   2k
 rf2   fs2   f2   2k
@@ -112,56 +112,55 @@ rf31  fs31  f31  2k
 * ---------------------------------------------------------------------------
 * Run
 * ---------------------------------------------------------------------------
-* Resolve each rising trigger at reltol 1e-5 and trtol 1, from 100 ps before
-* it for 4.6 ns, and run the rest at the defaults. One tolerance for the
-* whole run jitters the delay by up to 1 ps a trigger at fast and slow_cold,
-* or takes twice as long. Keep the window longer than the line's delay (3.3 ns
-* extracted at slow_cold): edges outside it moved steps by up to 7 ps.
-* Keep the default solver: option klu ran 13 % faster at tt, extracted, and
-* moved single steps by up to 0.015 ps.
-.options reltol=1e-3 trtol=7
-.param finish = {34*window}
-.csparam finish = {finish}
-.tran 10p {finish} 0 1n
+* Start each code from its operating point, where vfbb is settled. In
+* operation a code is held 100 ns before its trigger; one unit moves 1/32 of
+* the charge of the 0 to 32 jump of fbb_recovery, whose error 100 ns after
+* the jump is under 0.4 ps at every crossing, so a settled start differs by
+* under 0.013 ps from a held code, and the steps, whose triggers all follow
+* a one-unit change, by less.
+* Resolve each run at reltol 1e-5 and trtol 1 for 4.6 ns from 100 ps before
+* the trigger, as each trigger of a single long run was (design notes 2.2,
+* 5.2), and stop once trig_out has risen. Keep the window longer than the
+* line's delay (3.3 ns extracted at slow_cold).
+* Keep the default solver: option klu moved single steps by up to 0.015 ps.
+.options reltol=1e-5 trtol=1
+
+* Start the operating point from the divider's value. Without it most codes
+* took gmin stepping and one came out with vfbb at 0 V (design notes 6.7).
+* The measurement checks vfbb at every trigger.
+.nodeset v(vfbb)={5 * vdd / 6}
 
 .control
 set num_threads=1
-save v(line_in) v(trig_out) v(vdd)
-
-* Tolerance windows
-let starts = 100e-9 + window * vector(34)
-let opens = starts - 100e-12
-let shuts = opens + 4.6e-9
-let trigger = 0
-while trigger < length(starts)
-  let t_on = opens[trigger]
-  let t_off = shuts[trigger]
-  stop when time = $&t_on
-  stop when time = $&t_off
-  let trigger = trigger + 1
-end
-
-* Edges
-* Choose the tolerance from the time reached, so a window boundary that the
-* run steps over costs accuracy for one segment and never restarts the run.
-option reltol=1e-3 trtol=7
-run
-let now = time[length(time) - 1]
-while now < finish - 1e-12
-  let inside = vecmax((now ge opens - 1e-13) * (now lt shuts - 1e-13))
-  if inside > 0
-    option reltol=1e-5 trtol=1
-  else
-    option reltol=1e-3 trtol=7
-  end
-  resume
-  let now = time[length(time) - 1]
-end
-
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata fine_edges.txt v(line_in) v(trig_out) v(vdd)
+let finish = 4.6e-9
+let shift = 0
+let stop_at = 0.9 * level
+
+* Code 0 to 32, then 32 again with the trigger 13 ps later
+* Unit -1 runs code 0 and unit 32 the repeat. Write run k at k x 10 ns, so
+* fine_edges.txt is one table of 34 triggers.
+foreach unit -1 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
+  if $unit ge 0
+    if $unit lt 32
+      alter vf$unit dc = $&level
+    else
+      alter @vtrig[pulse] = [ 0 $&level 113e-12 30e-12 30e-12 5e-9 20e-9 ]
+    end
+  end
+  save v(line_in) v(trig_out) v(vdd) v(vfbb)
+  stop when v(trig_out) > $&stop_at
+  tran 10p $&finish 0 1n
+  let time = time + shift
+  wrdata fine_edges.txt v(line_in) v(trig_out) v(vdd) v(vfbb)
+  set appendwrite
+  unset wr_vecnames
+  let shift = shift + 10e-9
+  destroy all
+  delete all
+end
 .endc
 
 .end

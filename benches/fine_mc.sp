@@ -2,11 +2,13 @@ fine unit step under mismatch
 * ---------------------------------------------------------------------------
 * fine_mc.sp    step of unit 15 under mismatch
 * ---------------------------------------------------------------------------
-* Units 0 to 14 stay biased and unit 15 is biased between the two triggers,
-* so the step is that of one unit in the middle of the line. The seed comes
-* from the run.
+* Units 0 to 14 stay biased and unit 15 is biased for the second of two
+* runs, so the step is that of one unit in the middle of the line. The seed
+* comes from the run.
 .include "$ROOT/cells/fine_line.spice"
 .include "$ROOT/benches/bench_inverter.spice"
+
+.csparam level = {vdd}
 
 * ---------------------------------------------------------------------------
 * Supply
@@ -18,10 +20,7 @@ vdd    vdd   0  {vdd}
 * Trigger path
 * ---------------------------------------------------------------------------
 * A kit inverter and the mux output driver feed the line, as in the core.
-* Trigger 300 ns after the start: in 6 of 30 samples the operating point came
-* out of dynamic gmin stepping in a state that relaxes with about 26 ns, and
-* moved the first delay by 30 ps at 5 ns and by 0.8 ps at 100 ns.
-vtrig  trig  0  pulse(0 {vdd} 300n 30p 30p 3n 105n)
+vtrig  trig  0  pulse(0 {vdd} 100p 30p 30p 5n 20n)
 xsource  trig trig_b vdd 0 bench_inverter
 xdrive   trig_b line_in vdd 0 mux_buffer
 cw_in    line_in 0 5f     $ wire 50 um from the mux
@@ -44,7 +43,7 @@ ven    en_src 0 {vdd}
 ren    en_src en 2k
 vbiased  fs_on    0  {vdd}
 vidle    fs_off   0  0
-vstep    fs_step  0  pulse(0 {vdd} 305n 30p 30p 1u 2u)
+vstep    fs_step  0  dc 0
 rf0   fs_on    f0   2k
 rf1   fs_on    f1   2k
 rf2   fs_on    f2   2k
@@ -81,54 +80,44 @@ rf31  fs_off   f31  2k
 * ---------------------------------------------------------------------------
 * Run
 * ---------------------------------------------------------------------------
-* Resolve each rising trigger at reltol 1e-5 and trtol 1, from 100 ps before
-* it for 4.6 ns, and run the rest at the defaults. One tolerance for the
-* whole run jitters the delay by up to 1 ps a trigger at fast and slow_cold,
-* or takes twice as long. Keep the window longer than the line's delay (3.3 ns
-* extracted at slow_cold): edges outside it moved steps by up to 7 ps.
-.options reltol=1e-3 trtol=7
-.param finish = 411n
-.csparam finish = {finish}
-.tran 10p {finish} 0 1n
+* Run unit 15 off, then on, each from its operating point, as fine.sp runs
+* every code: vfbb starts settled. Resolve each run at reltol 1e-5 and
+* trtol 1 for 4.6 ns from 100 ps before the trigger (design notes 2.2, 5.2),
+* and stop once trig_out has risen.
+.options reltol=1e-5 trtol=1
+
+* Start the operating point from the divider's value. Without it samples
+* took dynamic gmin stepping and came out with vfbb relaxing over 26 ns
+* (design notes 6.7). The measurement checks vfbb at both triggers.
+.nodeset v(vfbb)={5 * vdd / 6}
 
 .control
 set num_threads=1
-save v(line_in) v(trig_out) v(vdd)
-
-* Tolerance windows
-compose starts values 300e-9 405e-9
-let opens = starts - 100e-12
-let shuts = opens + 4.6e-9
-let trigger = 0
-while trigger < length(starts)
-  let t_on = opens[trigger]
-  let t_off = shuts[trigger]
-  stop when time = $&t_on
-  stop when time = $&t_off
-  let trigger = trigger + 1
-end
-
-* Edges
-* Choose the tolerance from the time reached, so a window boundary that the
-* run steps over costs accuracy for one segment and never restarts the run.
-option reltol=1e-3 trtol=7
-run
-let now = time[length(time) - 1]
-while now < finish - 1e-12
-  let inside = vecmax((now ge opens - 1e-13) * (now lt shuts - 1e-13))
-  if inside > 0
-    option reltol=1e-5 trtol=1
-  else
-    option reltol=1e-3 trtol=7
-  end
-  resume
-  let now = time[length(time) - 1]
-end
-
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata fine_mc_edges.txt v(line_in) v(trig_out) v(vdd)
+let finish = 4.6e-9
+let shift = 0
+let stop_at = 0.9 * level
+
+* Unit 15 off, then on
+* Write the second run 10 ns after the first, so fine_mc_edges.txt is one
+* table of two triggers.
+foreach biased 0 1
+  if $biased eq 1
+    alter vstep dc = $&level
+  end
+  save v(line_in) v(trig_out) v(vdd) v(vfbb)
+  stop when v(trig_out) > $&stop_at
+  tran 10p $&finish 0 1n
+  let time = time + shift
+  wrdata fine_mc_edges.txt v(line_in) v(trig_out) v(vdd) v(vfbb)
+  set appendwrite
+  unset wr_vecnames
+  let shift = shift + 10e-9
+  destroy all
+  delete all
+end
 .endc
 
 .end

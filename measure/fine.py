@@ -13,6 +13,7 @@ from measure import waves
 SOURCE = "v(line_in)"
 SINK = "v(trig_out)"
 SUPPLY = "v(vdd)"
+BIAS = "v(vfbb)"
 
 # ---------------------------------------------------------------------------
 # Bench schedules
@@ -32,6 +33,15 @@ RECOVERY_TRIGGERS = 2 * (1 + len(RECOVERY_WAITS))
 # Largest change in delay with the code unchanged, as a share of the median
 # step. The simulation error grows with the edge times, and so does the step.
 REPEAT_SHARE = 0.05
+
+# vfbb at each trigger: within a share of the supply of the divider's five
+# sixths, and within a spread in V of the other triggers of the run. A false
+# operating point left vfbb at 0 V (design notes 6.7). Mismatch moves vfbb
+# by up to 7 mV (30 samples at tt), and well leakage moves it by 0.7 mV from
+# code 0 to code 32 at slow; one code's triggers agree within microvolts.
+BIAS_SHARE  = 5 / 6
+BIAS_BAND   = 0.02
+BIAS_SPREAD = 2e-3
 
 
 # ---------------------------------------------------------------------------
@@ -69,12 +79,37 @@ def unit_steps(delays):
     return delays[:-1] - delays[1:]
 
 
-def load(name, count):
+def bias_at_triggers(table):
+    """vfbb at every trigger's input edge; fails outside the band."""
+    vdd = table[SUPPLY][0]
+    starts = waves.crossings(table["time"], table[SOURCE], 0.5 * vdd, "rise")
+    biases = np.interp(starts, table["time"], table[BIAS])
+    for index, bias in enumerate(biases):
+        if abs(bias - BIAS_SHARE * vdd) > BIAS_BAND * vdd:
+            raise waves.MeasureError(
+                f"vfbb {bias:.4f} V at trigger {index}, expected {BIAS_SHARE * vdd:.4f} V")
+    return biases
+
+
+def check_spread(biases):
+    """vfbb agrees from trigger to trigger within BIAS_SPREAD."""
+    spread = np.max(biases) - np.min(biases)
+    if spread > BIAS_SPREAD:
+        raise waves.MeasureError(
+            f"vfbb spread {spread * 1e3:.2f} mV over the triggers, over {BIAS_SPREAD * 1e3:.0f} mV")
+
+
+def load(name, count, bias):
+    """Trigger delays of a bench's table; bias benches check vfbb as well."""
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise waves.MeasureError("SIGNOFF_DIR is not set")
-    table = waves.read_table(os.path.join(folder, name), needed=[SOURCE, SINK, SUPPLY])
-    return trigger_delays(table, count)
+    needed = [SOURCE, SINK, SUPPLY] + ([BIAS] if bias else [])
+    table = waves.read_table(os.path.join(folder, name), needed=needed)
+    delays = trigger_delays(table, count)
+    if bias:
+        check_spread(bias_at_triggers(table))
+    return delays
 
 
 # ---------------------------------------------------------------------------
@@ -130,18 +165,20 @@ def recovery_figures(delays):
     return figures
 
 
+# Table, triggers, figures, and whether each run starts from its own
+# operating point with vfbb saved.
 BENCHES = {
-    "step": ("fine_edges.txt", STEP_TRIGGERS, step_figures),
-    "mismatch": ("fine_mc_edges.txt", MISMATCH_TRIGGERS, mismatch_figures),
-    "recovery": ("fbb_recovery_edges.txt", RECOVERY_TRIGGERS, recovery_figures),
+    "step": ("fine_edges.txt", STEP_TRIGGERS, step_figures, True),
+    "mismatch": ("fine_mc_edges.txt", MISMATCH_TRIGGERS, mismatch_figures, True),
+    "recovery": ("fbb_recovery_edges.txt", RECOVERY_TRIGGERS, recovery_figures, False),
 }
 
 
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
         raise waves.MeasureError(f"usage: python3 -m measure.fine {'|'.join(BENCHES)}")
-    name, count, figures = BENCHES[sys.argv[1]]
-    for figure, value in figures(load(name, count)).items():
+    name, count, figures, bias = BENCHES[sys.argv[1]]
+    for figure, value in figures(load(name, count, bias)).items():
         waves.emit(figure, value)
 
 

@@ -18,6 +18,8 @@ Block runs, one ngspice session each:
   bisected against the clock after a forced 0 and a forced 1.
 - fine: fine_line with its gate and output buffer at codes 0 to 32.
 
+``measure.model dac`` runs the DAC block alone, as bench model_dac.
+
 The make targets run the model further: ``measure.model collect BUILD
 CASES CORNER...`` copies each corner's parameters to tests/cases, and
 ``measure.model codes TEXT DATA PARAMS...`` and ``measure.model mismatch
@@ -33,7 +35,7 @@ import time
 
 import numpy as np
 
-from measure import logic, steps, waves
+from measure import fine, logic, steps, waves
 
 # ---------------------------------------------------------------------------
 # Settings
@@ -77,7 +79,7 @@ FINE_AT      = 0.2e-9
 FINE_STOP    = 5e-9
 FINE_STEP    = 10e-12
 FINE_OPTIONS = "option trtol=1"
-FINE_COLUMNS = ["v(line_in)", "v(trig_out)"]
+FINE_COLUMNS = ["v(line_in)", "v(trig_out)", "v(vdd)", "v(vfbb)"]
 
 ROOT         = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCH_FILES  = ["model/alchron_cal_bench.sv", "model/alchron_model.sv", "model/alchron_analog.sv"]
@@ -115,11 +117,11 @@ def core_deck(root, vdd):
     for bit in range(5):
         lines.append(f"vcode{bit} code{bit}_source 0 dc 0")
         lines.append(f"xcode{bit} code{bit}_source c{bit} vbench 0 bench_inverter")
-    fine = " ".join(["fine"] * UNITS)
+    bits = " ".join(["fine"] * UNITS)
     lines += [
         "xcore ref_clk trig iref d5 d4 d3 d2 d1 d0 sel_ref pd_en vdd",
         "+ c4 c3 c2 c1 c0",
-        f"+ {fine}",
+        f"+ {bits}",
         "+ pd_fast tail trig_out vdd 0",
         "+ alchron_core",
         "xpdload pd_fast pd_fast_load vbench 0 bench_inverter",
@@ -341,6 +343,15 @@ def dac_currents(session, vdd):
     return np.array(currents)
 
 
+def dac_run(folder, root, vdd):
+    """One session of the DAC deck; the current at every code, in A."""
+    write(folder, "dac.sp", dac_deck(root, vdd))
+    session = steps.Session(folder, "dac.sp", "dac.log")
+    currents = dac_currents(session, vdd)
+    session.close()
+    return currents
+
+
 def dnl(currents):
     """DNL of every code step in LSB, with the end-point LSB."""
     currents = np.asarray(currents, dtype=float)
@@ -449,6 +460,9 @@ def fine_deck(root, vdd):
 
     Each bit comes through 2 kOhm as from a logic cell and is a DC source,
     so the forward-bias reference starts settled from the operating point.
+    Start the point from a nodeset at five sixths of vdd: gmin stepping
+    left vfbb at 0 V in the fine benches (design notes 6.7). vfbb is
+    checked at every run's trigger.
     """
     trig = f"pulse(0 {vdd} {FINE_AT:.3e} {EDGE:.3e} {EDGE:.3e} 5e-9 20e-9)"
     units = " ".join(f"f{unit}" for unit in range(UNITS))
@@ -464,6 +478,7 @@ def fine_deck(root, vdd):
         "cload trig_out 0 30f",
         f"ven en_source 0 {vdd}",
         "ren en_source en 2k",
+        f".nodeset v(vfbb)={vdd * fine.BIAS_SHARE:.6f}",
     ]
     for unit in range(UNITS):
         lines.append(f"vf{unit} fs{unit} 0 dc 0")
@@ -622,10 +637,7 @@ def transistor_runs(folder, vdd, clock):
     root = os.getcwd()
     blocks = {}
 
-    write(folder, "dac.sp", dac_deck(root, vdd))
-    session = steps.Session(folder, "dac.sp", "dac.log")
-    blocks["currents"] = dac_currents(session, vdd)
-    session.close()
+    blocks["currents"] = dac_run(folder, root, vdd)
     clock.lap("dac, 64 operating points")
 
     write(folder, "core.sp", core_deck(root, vdd))
@@ -673,12 +685,15 @@ def transistor_runs(folder, vdd, clock):
     write(folder, "fine.sp", fine_deck(root, vdd))
     session = steps.Session(folder, "fine.sp", "fine.log")
     session.run([FINE_OPTIONS])
-    delays = []
+    delays, biases = [], []
     for fine_code in range(UNITS + 1):
         name = f"fine_{fine_code}.txt"
         session.run(fine_commands(fine_code, vdd, name))
-        delays.append(fine_delay(waves.read_table(os.path.join(folder, name), FINE_COLUMNS), vdd))
+        table = waves.read_table(os.path.join(folder, name), FINE_COLUMNS)
+        biases.extend(fine.bias_at_triggers(table))
+        delays.append(fine_delay(table, vdd))
     session.close()
+    fine.check_spread(biases)
     blocks["fine_steps"] = fine_steps(delays)
     clock.lap("fine, codes 0 to 32")
     return blocks
@@ -1008,11 +1023,22 @@ def mismatch(out_text, parts, params_paths):
     print("\n".join(rows))
 
 
+def dac_bench():
+    """The DAC block alone, for row model_dac_dnl and its fault: the same
+    deck and figures as the DAC block of the model bench."""
+    folder, vdd = environment()
+    step_dnl, lsb = dnl(dac_run(folder, os.getcwd(), vdd))
+    waves.emit("dac_dnl_lsb", np.abs(step_dnl).max())
+    waves.emit("lsb_ua", lsb * 1e6)
+
+
 def entry():
-    """The bench, or a sweep named by the first argument."""
+    """The bench, the DAC block, or a sweep named by the first argument."""
     arguments = sys.argv[1:]
     if not arguments:
         main()
+    elif arguments == ["dac"]:
+        dac_bench()
     elif arguments[0] == "collect" and len(arguments) >= 4:
         collect(arguments[1], arguments[2], arguments[3:])
     elif arguments[0] == "codes" and len(arguments) >= 4:
@@ -1020,7 +1046,7 @@ def entry():
     elif arguments[0] == "mismatch" and len(arguments) >= 4:
         mismatch(arguments[1], int(arguments[2]), arguments[3:])
     else:
-        raise waves.MeasureError("usage: measure.model [collect BUILD CASES CORNER... | "
+        raise waves.MeasureError("usage: measure.model [dac | collect BUILD CASES CORNER... | "
                                  "codes TEXT DATA PARAMS... | mismatch TEXT PARTS PARAMS...]")
 
 

@@ -38,8 +38,8 @@ def table_text(signals, stop):
     return "\n".join(lines) + "\n"
 
 
-def trigger_table(delays, fall_extra=0.0, period=110e-9):
-    """Line input pulses and trig_out pulses delayed by delays.
+def trigger_table(delays, fall_extra=0.0, period=110e-9, bias=VDD * 5 / 6):
+    """Line input pulses and trig_out pulses delayed by delays, vfbb at bias.
 
     The falling edge of trig_out is delayed by fall_extra more, so a
     measurement of the wrong edge shows.
@@ -55,6 +55,7 @@ def trigger_table(delays, fall_extra=0.0, period=110e-9):
         "v(line_in)": pulses(starts, width),
         "v(trig_out)": out,
         "v(vdd)": [(0.0, VDD), (starts[-1] + period, VDD)],
+        "v(vfbb)": [(0.0, bias), (starts[-1] + period, bias)],
     }
     return table_text(signals, starts[-1] + period)
 
@@ -181,6 +182,39 @@ def test_recovery_without_range_fails():
 
 
 # ---------------------------------------------------------------------------
+# Operating point
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("bias", [VDD * 5 / 6 - 0.03, VDD * 5 / 6 + 0.03])
+def test_bias_near_five_sixths_passes(tmp_path, bias):
+    biases = fine.bias_at_triggers(read(tmp_path, trigger_table([1.8e-9, 1.8e-9], bias=bias)))
+    assert biases == pytest.approx([bias, bias], abs=1e-9)
+
+
+@pytest.mark.parametrize("bias", [0.0, VDD * 5 / 6 - 0.05, VDD * 5 / 6 + 0.05])
+def test_false_bias_fails(tmp_path, bias):
+    with pytest.raises(waves.MeasureError, match="vfbb"):
+        fine.bias_at_triggers(read(tmp_path, trigger_table([1.8e-9, 1.8e-9], bias=bias)))
+
+
+def test_bias_read_at_each_trigger(tmp_path):
+    table = read(tmp_path, trigger_table([1.8e-9, 1.8e-9]))
+    table["v(vfbb)"] = np.where(table["time"] > 150e-9, 0.0, table["v(vfbb)"])
+    with pytest.raises(waves.MeasureError, match="trigger 1"):
+        fine.bias_at_triggers(table)
+
+
+def test_bias_spread_within_limit_passes():
+    fine.check_spread(np.array([1.5, 1.5019, 1.5004]))
+
+
+@pytest.mark.parametrize("biases", [[1.5, 1.5025, 1.5004], [1.5025, 1.5, 1.5004]])
+def test_bias_spread_over_limit_fails_either_order(biases):
+    with pytest.raises(waves.MeasureError, match="2.50 mV"):
+        fine.check_spread(np.array(biases))
+
+
+# ---------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------
 
@@ -193,6 +227,32 @@ def test_mismatch_bench_prints_step(tmp_path):
     result = run_module(tmp_path, "mismatch")
     assert result.returncode == 0, result.stderr
     assert result.stdout.strip() == "step_ps = 1.2"
+
+
+def test_step_bench_prints_figures(tmp_path):
+    steps = np.full(32, 1.2 * PS)
+    steps[9] = 0.9 * PS
+    (tmp_path / "fine_edges.txt").write_text(trigger_table(sweep_delays(steps)))
+    result = run_module(tmp_path, "step")
+    assert result.returncode == 0, result.stderr
+    assert "step_median_ps = 1.2" in result.stdout
+    assert "step_min_ps = 0.9" in result.stdout
+
+
+def test_mismatch_bench_with_false_bias_exits_nonzero(tmp_path):
+    (tmp_path / "fine_mc_edges.txt").write_text(trigger_table([1800 * PS, 1798.8 * PS], bias=0.0))
+    result = run_module(tmp_path, "mismatch")
+    assert result.returncode != 0
+    assert "step_ps" not in result.stdout
+
+
+def test_table_without_bias_exits_nonzero(tmp_path):
+    text = trigger_table([1800 * PS, 1798.8 * PS])
+    lines = [" ".join(line.split()[:-1]) for line in text.splitlines()]
+    (tmp_path / "fine_mc_edges.txt").write_text("\n".join(lines) + "\n")
+    result = run_module(tmp_path, "mismatch")
+    assert result.returncode != 0
+    assert "v(vfbb)" in result.stdout + result.stderr
 
 
 @pytest.mark.parametrize("text", [None, "", " time v(line_in)\n 0 0\n 1e-9 1.8\n",

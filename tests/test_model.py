@@ -262,6 +262,44 @@ def test_fine_delay_known_answer():
     assert model.fine_delay(table, VDD) == pytest.approx(2.1e-9, abs=1e-13)
 
 
+def test_fine_deck_starts_vfbb_at_five_sixths(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    deck = model.fine_deck("/root", VDD).splitlines()
+    assert ".nodeset v(vfbb)=1.500000" in deck
+    assert deck.index(".nodeset v(vfbb)=1.500000") < deck.index(".end")
+
+
+@pytest.mark.parametrize("bias, fails", [(1.5, False), (0.0, True), (1.6, True)])
+def test_fine_run_with_false_bias_fails(bias, fails):
+    time = np.arange(0.0, model.FINE_STOP, 5e-12)
+    table = {"time": time, "v(line_in)": line(time, [(0.5e-9, True)]),
+             "v(trig_out)": line(time, [(2.6e-9, True)]),
+             "v(vdd)": np.full(time.size, VDD), "v(vfbb)": np.full(time.size, bias)}
+    if fails:
+        with pytest.raises(waves.MeasureError, match="vfbb"):
+            model.fine.bias_at_triggers(table)
+    else:
+        assert model.fine.bias_at_triggers(table) == pytest.approx([1.5])
+
+
+# ---------------------------------------------------------------------------
+# DAC block bench
+# ---------------------------------------------------------------------------
+
+def test_dac_bench_without_run_settings_fails(tmp_path):
+    environment = {"SIGNOFF_VDD": "", "SIGNOFF_HEADER": ""}
+    result = synthetic.run_measure("model", tmp_path, "dac", **environment)
+    assert result.returncode != 0
+    assert "dac_dnl_lsb" not in result.stdout
+
+
+def test_dac_bench_takes_no_more_arguments(tmp_path):
+    result = synthetic.run_measure("model", tmp_path, "dac", "extra")
+    assert result.returncode != 0
+    assert "usage" in result.stdout + result.stderr
+
+
 # ---------------------------------------------------------------------------
 # Parameter file and result lines
 # ---------------------------------------------------------------------------
