@@ -126,7 +126,7 @@ rf31  fs31  f31  2k
 .options reltol=1e-5 trtol=1
 
 * Start the operating point from the divider's value. Without it most codes
-* took gmin stepping and one came out with vfbb at 0 V (design notes 6.7).
+* took gmin stepping and one came out with vfbb at 0 V (design notes 5.5).
 * The measurement checks vfbb at every trigger.
 .nodeset v(vfbb)={5 * vdd / 6}
 

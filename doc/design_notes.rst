@@ -277,6 +277,35 @@ default solver, with the same median step (1.1653 ps), but single steps moved
 by up to 0.015 ps, more than the 0.01 ps that the bench resolves. The fine
 benches keep the default solver.
 
+5.5 Operating point of the short fine runs
+------------------------------------------
+
+The fine and fine_mc benches run each code from its own operating point
+(section 5.6). Without a nodeset every code but 0 took gmin stepping at tt, and at code 22
+dynamic gmin stepping ended with vfbb at 0 V, so the steps read +49.5 and
+-47.1 ps (fine, tt, first cut). Fix: ``.nodeset v(vfbb)`` at five sixths of
+vdd. Every code at tt and slow_cold and all 30 fine_mc samples then converge
+without stepping; at fast every code still takes dynamic gmin stepping and
+vfbb comes out on the divider's value. The measurement fails if vfbb at a
+trigger lies over 2 % of vdd from five sixths, or spreads over 2 mV between
+the triggers of one run (mismatch moves it by 7 mV, leakage at slow by
+0.7 mV over the codes). The model bench's fine runs take the same nodeset
+and checks.
+
+5.6 Run time of the fine benches
+--------------------------------
+
+One long run of 110 ns windows spent most of its time on the edges, not on
+the idle holds: one short run a code cut the fine bench from 181 to 133
+core-seconds at tt and from 149 to 134 at slow_cold (fine, one machine,
+light load), and fine_mc from 410 to 259 for 30 samples. Tighter cuts moved
+the figures: reltol 1e-4 moved the repeat of code 32 by 0.107 ps, trtol 7
+moved the median step by 0.042 ps, and bypass moved single steps by 0.01 ps
+for 14 %. The tolerances stay at reltol 1e-5 and trtol 1. At that setting
+single steps carry 0.02 to 0.06 ps of simulator noise at every corner in
+both forms of the bench, and fine_mc samples 4, 20 and 21 lie within
+0.04 ps of a reltol 1e-6 run in both; the median resolves 0.01 ps.
+
 6 Coarse steps under mismatch and DAC range
 ===========================================
 
@@ -359,7 +388,8 @@ samples read steps of -30.5 to -31.5 ps, and the sigma of 30 samples was
 13.06 ps (first CI run of this landing); with the trigger at 100 ns they read
 0.29 to 0.41 ps. Fix: the first trigger comes 300 ns after the start. The 30
 samples then read 1.06 to 1.29 ps with a sigma of 0.053 ps (fine_mc, tt,
-extracted fine section).
+extracted fine section). The bench now starts each sample from a nodeset of
+vfbb and triggers 100 ps after the start (notes 5.5 and 5.6).
 
 7 Real-number model
 ===================

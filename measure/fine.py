@@ -36,7 +36,7 @@ REPEAT_SHARE = 0.05
 
 # vfbb at each trigger: within a share of the supply of the divider's five
 # sixths, and within a spread in V of the other triggers of the run. A false
-# operating point left vfbb at 0 V (design notes 6.7). Mismatch moves vfbb
+# operating point left vfbb at 0 V (design notes 5.5). Mismatch moves vfbb
 # by up to 7 mV (30 samples at tt), and well leakage moves it by 0.7 mV from
 # code 0 to code 32 at slow; one code's triggers agree within microvolts.
 BIAS_SHARE  = 5 / 6

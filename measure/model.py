@@ -461,7 +461,7 @@ def fine_deck(root, vdd):
     Each bit comes through 2 kOhm as from a logic cell and is a DC source,
     so the forward-bias reference starts settled from the operating point.
     Start the point from a nodeset at five sixths of vdd: gmin stepping
-    left vfbb at 0 V in the fine benches (design notes 6.7). vfbb is
+    left vfbb at 0 V in the fine benches (design notes 5.5). vfbb is
     checked at every run's trigger.
     """
     trig = f"pulse(0 {vdd} {FINE_AT:.3e} {EDGE:.3e} {EDGE:.3e} 5e-9 20e-9)"
