@@ -1,4 +1,4 @@
-Alchron whole circuit: reset, calibration, an early trigger and ten triggers
+Alchron whole circuit: reset, calibration, an early trigger and three triggers
 * ---------------------------------------------------------------------------
 * top.sp    whole-circuit calibration and trigger bench
 * ---------------------------------------------------------------------------
@@ -13,15 +13,23 @@ Alchron whole circuit: reset, calibration, an early trigger and ten triggers
 * Bench timing
 * ---------------------------------------------------------------------------
 
-.param period     = 3.2n
-.param edge       = 30p
-.param release    = 10n
-.param code_time  = 174.2n
-.param first_trig = 179.2n
-.param trig_rate  = 10n
-.param trig_width = 2n
-.param early_trig  = 162.9n
+* Release reset 3.5 ns after the logic sets the DAC's reset code and 0.6 ns
+* before a reference edge; the first decision comes 29 ns later. Keep the
+* early trigger, the code change and the first trigger where they are: an
+* earlier code change cut the early pulse in the mux at slow_cold, and an
+* earlier first trigger took its fall into the power window. End the run
+* 0.3 ns after the power window (first_trig + triggers * trig_rate), as tran
+* in the control block does; no figure reads a later edge.
+.param period      = 3.2n
+.param edge        = 30p
+.param release     = 3.6n
+.param early_trig  = 156.5n
 .param early_width = 5n
+.param code_time   = 167.8n     $ 6.3 ns after the early trig falls
+.param first_trig  = 172.8n     $ 8.6 ns after cal_done
+.param triggers    = 3          $ as measure/top.py
+.param trig_rate   = 10n
+.param trig_width  = 2n
 
 * ---------------------------------------------------------------------------
 * Supplies
@@ -51,11 +59,17 @@ riref      vdd iref  1meg
 * ---------------------------------------------------------------------------
 
 * Sources drive bench inverters, so they are written inverted.
-vtrig      trig_main 0  pulse({vdd} 0 {first_trig} {edge} {edge} {trig_width} {trig_rate} 10)
+* Keep first_trig 2.2 ns after a reference rise. The reference runs on at
+* 3.125 periods a trigger period, so the power of three periods depends on
+* this phase: here they hold 10 rising and 9 falling reference edges, and
+* the power lies within 0.001 mW of the mean over 8 periods.
+vtrig      trig_main 0  pulse({vdd} 0 {first_trig} {edge} {edge} {trig_width} {trig_rate} {triggers})
 
 * Early trigger, in series with the train. It enters after sel_ref has
 * switched, and its pulse is at out_gate when out_en rises: at tap 31 the
 * path to out_gate takes 3.3 to 7 ns over the corners, so it is 5 ns wide.
+* Its fall leaves fine_out 7.3 ns (tt) to 9.5 ns (slow_cold) after trig
+* falls, 7.4 ns or more before the first trigger arrives there.
 vearly     trig_source trig_main  pulse(0 {-vdd} {early_trig} {edge} {edge} {early_width} 1u)
 xtrig      trig_source trig vbench 0  bench_inverter
 
@@ -69,8 +83,9 @@ vcodeone   code_one 0  {vdd}
 * Logic
 * ---------------------------------------------------------------------------
 
-* Compiled RTL behind d_cosim; bridges switch in 10 ps, and every analog input
-* is driven by a bench inverter, so the logic inverts its outputs first.
+* Compiled RTL behind d_cosim; bridges switch in 10 ps. Every analog input
+* that moves is driven by a bench inverter, so the logic inverts those
+* outputs first; the static fine bits take a source resistance instead.
 aadc       [ref_clk rst_n pd_fast trig tail
 +           code4 code_one code_one code_one code_one
 +           0 code_one 0 0 0 0]
@@ -86,10 +101,10 @@ alogic     [logic_clk logic_rst_n logic_pd_fast logic_trig logic_tail
 +          [~logic_d5 ~logic_d4 ~logic_d3 ~logic_d2 ~logic_d1 ~logic_d0
 +           ~logic_sel_ref ~logic_pd_en ~logic_out_en logic_cal_done logic_cal_fail
 +           ~logic_c4 ~logic_c3 ~logic_c2 ~logic_c1 ~logic_c0
-+           ~logic_f31 ~logic_f30 ~logic_f29 ~logic_f28 ~logic_f27 ~logic_f26 ~logic_f25 ~logic_f24
-+           ~logic_f23 ~logic_f22 ~logic_f21 ~logic_f20 ~logic_f19 ~logic_f18 ~logic_f17 ~logic_f16
-+           ~logic_f15 ~logic_f14 ~logic_f13 ~logic_f12 ~logic_f11 ~logic_f10 ~logic_f9  ~logic_f8
-+           ~logic_f7  ~logic_f6  ~logic_f5  ~logic_f4  ~logic_f3  ~logic_f2  ~logic_f1  ~logic_f0]
++           logic_f31 logic_f30 logic_f29 logic_f28 logic_f27 logic_f26 logic_f25 logic_f24
++           logic_f23 logic_f22 logic_f21 logic_f20 logic_f19 logic_f18 logic_f17 logic_f16
++           logic_f15 logic_f14 logic_f13 logic_f12 logic_f11 logic_f10 logic_f9  logic_f8
++           logic_f7  logic_f6  logic_f5  logic_f4  logic_f3  logic_f2  logic_f1  logic_f0]
 +          alchron_logic
 .model alchron_logic d_cosim simulation="ivlng" delay=10p
 +      sim_args=["$ROOT/build/rtl/alchron_logic_cosim.vvp"]
@@ -104,8 +119,8 @@ afine      [logic_f0  logic_f1  logic_f2  logic_f3  logic_f4  logic_f5  logic_f6
 +           logic_f8  logic_f9  logic_f10 logic_f11 logic_f12 logic_f13 logic_f14 logic_f15
 +           logic_f16 logic_f17 logic_f18 logic_f19 logic_f20 logic_f21 logic_f22 logic_f23
 +           logic_f24 logic_f25 logic_f26 logic_f27 logic_f28 logic_f29 logic_f30 logic_f31]
-+          [nf0  nf1  nf2  nf3  nf4  nf5  nf6  nf7  nf8  nf9  nf10 nf11 nf12 nf13 nf14 nf15
-+           nf16 nf17 nf18 nf19 nf20 nf21 nf22 nf23 nf24 nf25 nf26 nf27 nf28 nf29 nf30 nf31]
++          [sf0  sf1  sf2  sf3  sf4  sf5  sf6  sf7  sf8  sf9  sf10 sf11 sf12 sf13 sf14 sf15
++           sf16 sf17 sf18 sf19 sf20 sf21 sf22 sf23 sf24 sf25 sf26 sf27 sf28 sf29 sf30 sf31]
 +          from_logic
 .model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=10p t_fall=10p
 
@@ -125,38 +140,77 @@ xcoarse2   nc2     c2      vbench 0  bench_inverter
 xcoarse1   nc1     c1      vbench 0  bench_inverter
 xcoarse0   nc0     c0      vbench 0  bench_inverter
 
-xfine0     nf0     f0      vbench 0  bench_inverter
-xfine1     nf1     f1      vbench 0  bench_inverter
-xfine2     nf2     f2      vbench 0  bench_inverter
-xfine3     nf3     f3      vbench 0  bench_inverter
-xfine4     nf4     f4      vbench 0  bench_inverter
-xfine5     nf5     f5      vbench 0  bench_inverter
-xfine6     nf6     f6      vbench 0  bench_inverter
-xfine7     nf7     f7      vbench 0  bench_inverter
-xfine8     nf8     f8      vbench 0  bench_inverter
-xfine9     nf9     f9      vbench 0  bench_inverter
-xfine10    nf10    f10     vbench 0  bench_inverter
-xfine11    nf11    f11     vbench 0  bench_inverter
-xfine12    nf12    f12     vbench 0  bench_inverter
-xfine13    nf13    f13     vbench 0  bench_inverter
-xfine14    nf14    f14     vbench 0  bench_inverter
-xfine15    nf15    f15     vbench 0  bench_inverter
-xfine16    nf16    f16     vbench 0  bench_inverter
-xfine17    nf17    f17     vbench 0  bench_inverter
-xfine18    nf18    f18     vbench 0  bench_inverter
-xfine19    nf19    f19     vbench 0  bench_inverter
-xfine20    nf20    f20     vbench 0  bench_inverter
-xfine21    nf21    f21     vbench 0  bench_inverter
-xfine22    nf22    f22     vbench 0  bench_inverter
-xfine23    nf23    f23     vbench 0  bench_inverter
-xfine24    nf24    f24     vbench 0  bench_inverter
-xfine25    nf25    f25     vbench 0  bench_inverter
-xfine26    nf26    f26     vbench 0  bench_inverter
-xfine27    nf27    f27     vbench 0  bench_inverter
-xfine28    nf28    f28     vbench 0  bench_inverter
-xfine29    nf29    f29     vbench 0  bench_inverter
-xfine30    nf30    f30     vbench 0  bench_inverter
-xfine31    nf31    f31     vbench 0  bench_inverter
+* Drive the static fine bits through the output of a kit inverter in place
+* of one, which saves 64 transistors: the PMOS side for the high bits 0 to
+* 15, the NMOS side for the low bits 16 to 31, and about 1 fF of drain.
+* Put inverters back before a fine code moves.
+.param rfine_high  = 3.6k
+.param rfine_low   = 1.4k
+.param cfine       = 1f
+rfine0     sf0     f0      {rfine_high}
+rfine1     sf1     f1      {rfine_high}
+rfine2     sf2     f2      {rfine_high}
+rfine3     sf3     f3      {rfine_high}
+rfine4     sf4     f4      {rfine_high}
+rfine5     sf5     f5      {rfine_high}
+rfine6     sf6     f6      {rfine_high}
+rfine7     sf7     f7      {rfine_high}
+rfine8     sf8     f8      {rfine_high}
+rfine9     sf9     f9      {rfine_high}
+rfine10    sf10    f10     {rfine_high}
+rfine11    sf11    f11     {rfine_high}
+rfine12    sf12    f12     {rfine_high}
+rfine13    sf13    f13     {rfine_high}
+rfine14    sf14    f14     {rfine_high}
+rfine15    sf15    f15     {rfine_high}
+rfine16    sf16    f16     {rfine_low}
+rfine17    sf17    f17     {rfine_low}
+rfine18    sf18    f18     {rfine_low}
+rfine19    sf19    f19     {rfine_low}
+rfine20    sf20    f20     {rfine_low}
+rfine21    sf21    f21     {rfine_low}
+rfine22    sf22    f22     {rfine_low}
+rfine23    sf23    f23     {rfine_low}
+rfine24    sf24    f24     {rfine_low}
+rfine25    sf25    f25     {rfine_low}
+rfine26    sf26    f26     {rfine_low}
+rfine27    sf27    f27     {rfine_low}
+rfine28    sf28    f28     {rfine_low}
+rfine29    sf29    f29     {rfine_low}
+rfine30    sf30    f30     {rfine_low}
+rfine31    sf31    f31     {rfine_low}
+cfine0     f0      0       {cfine}
+cfine1     f1      0       {cfine}
+cfine2     f2      0       {cfine}
+cfine3     f3      0       {cfine}
+cfine4     f4      0       {cfine}
+cfine5     f5      0       {cfine}
+cfine6     f6      0       {cfine}
+cfine7     f7      0       {cfine}
+cfine8     f8      0       {cfine}
+cfine9     f9      0       {cfine}
+cfine10    f10     0       {cfine}
+cfine11    f11     0       {cfine}
+cfine12    f12     0       {cfine}
+cfine13    f13     0       {cfine}
+cfine14    f14     0       {cfine}
+cfine15    f15     0       {cfine}
+cfine16    f16     0       {cfine}
+cfine17    f17     0       {cfine}
+cfine18    f18     0       {cfine}
+cfine19    f19     0       {cfine}
+cfine20    f20     0       {cfine}
+cfine21    f21     0       {cfine}
+cfine22    f22     0       {cfine}
+cfine23    f23     0       {cfine}
+cfine24    f24     0       {cfine}
+cfine25    f25     0       {cfine}
+cfine26    f26     0       {cfine}
+cfine27    f27     0       {cfine}
+cfine28    f28     0       {cfine}
+cfine29    f29     0       {cfine}
+cfine30    f30     0       {cfine}
+cfine31    f31     0       {cfine}
 
 * The logic inputs that pd_fast and tail drive in the chip
 xpdload    pd_fast pd_fast_load vbench 0  bench_inverter
@@ -188,7 +242,8 @@ save v(rst_n) v(cal_done) v(cal_fail) v(trig) v(trig_out) v(sel_ref) v(out_en)
 +    v(xcore.fine_out) i(vdd)
 * Keep the 10 ps step limit: it holds the span within 7 ps of a 5 ps run,
 * where a 50 ps limit moved it by over 100 ps.
-tran 10p 281n
+* Stop at first_trig + triggers * trig_rate + 0.3n.
+tran 10p 203.1n
 wrdata top.txt v(rst_n) v(cal_done) v(cal_fail) v(trig) v(trig_out) v(sel_ref)
 +      v(out_en) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 +      v(xcore.xline.t0) v(xcore.xline.t32) v(xcore.fine_out) i(vdd)

@@ -9,13 +9,15 @@ import numpy as np
 
 from measure import waves
 
-TRIGGERS    = 10        # after cal_done
+TRIGGERS    = 3         # after cal_done, as benches/top.sp
 EARLY       = 1         # before cal_done, in flight when out_en rises
 CODE_BITS   = ["v(d5)", "v(d4)", "v(d3)", "v(d2)", "v(d1)", "v(d0)"]
 NEEDED      = ["v(rst_n)", "v(cal_done)", "v(cal_fail)", "v(trig)", "v(trig_out)",
                "v(out_en)", "v(xcore.fine_out)", "v(xcore.xline.t0)", "v(xcore.xline.t32)",
                "i(vdd)"] + CODE_BITS
 AFTER_DONE  = 1e-9      # bits settle this long after cal_done
+RATE        = 100e6     # trigger rate of the power figure
+RATE_TOL    = 0.01
 
 
 def calibration(table, vdd):
@@ -92,7 +94,15 @@ def output_edges(table, vdd, rises):
 
 
 def power(table, vdd, rises):
-    """Average supply power over the trigger window, in watts."""
+    """Average supply power over the trigger window, in watts.
+
+    The window is TRIGGERS whole periods from the first trigger, and every
+    period must be that of RATE.
+    """
+    periods = np.diff(rises)
+    if np.any(np.abs(periods * RATE - 1) > RATE_TOL):
+        raise waves.MeasureError(f"trigger periods {periods * 1e9} ns, expected"
+                                 f" {1e9 / RATE:.3f} ns")
     period = rises[1] - rises[0]
     start, stop = rises[0], rises[0] + TRIGGERS * period
     return -vdd * waves.average(table["time"], table["i(vdd)"], start, stop)

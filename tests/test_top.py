@@ -7,21 +7,23 @@ import pytest
 from measure import top, waves
 from tests import synthetic
 
-VDD   = 1.8
-STEP  = 10e-12
-END   = 265e-9
-EDGE  = 20e-12
-TRIGS = [160e-9 + 10e-9 * k for k in range(10)]
-EARLY = 142.3e-9       # 5 ns wide, at the gate from 146.3 to 151.3 ns
+VDD    = 1.8
+STEP   = 10e-12
+EDGE   = 20e-12
+PERIOD = 10e-9
+TRIGS  = [160e-9 + PERIOD * k for k in range(top.TRIGGERS)]
+WINDOW = TRIGS[0] + top.TRIGGERS * PERIOD       # end of the power window
+END    = WINDOW + 0.3e-9                        # as the deck stops
+EARLY  = 142.3e-9       # 5 ns wide, at the gate from 146.3 to 151.3 ns
 
 
 def pulses(time, edges):
     return synthetic.pulses(time, edges, VDD, EDGE)
 
 
-def bench(span=(3.1e-9, 3.3e-9), code=36, fail=0, out_edges=None, current=-1e-3,
-          done=150e-9, early=(EARLY,), gate_delay=4e-9):
-    time = np.arange(0.0, END, STEP)
+def bench(span=(3.1e-9, 3.3e-9, 3.2e-9), code=36, fail=0, out_edges=None, current=-1e-3,
+          done=150e-9, early=(EARLY,), gate_delay=4e-9, trigs=TRIGS, end=END):
+    time = np.arange(0.0, end, STEP)
     table = {"time": time}
     table["v(rst_n)"] = pulses(time, [(10e-9, True)])
     table["v(cal_done)"] = pulses(time, [(done, True)])
@@ -30,24 +32,24 @@ def bench(span=(3.1e-9, 3.3e-9), code=36, fail=0, out_edges=None, current=-1e-3,
         bit = (code >> (5 - index)) & 1
         table[name] = pulses(time, [(done - 5e-9, True)] if bit else [])
     table["v(out_en)"] = pulses(time, [(done, True)])
-    trig = [(t, True) for t in TRIGS] + [(t + 2e-9, False) for t in TRIGS]
+    trig = [(t, True) for t in trigs] + [(t + 2e-9, False) for t in trigs]
     trig += [(t, True) for t in early] + [(t + 5e-9, False) for t in early]
     table["v(trig)"] = pulses(time, trig)
-    gate = [(t + gate_delay, True) for t in TRIGS] + [(t + gate_delay + 2e-9, False) for t in TRIGS]
+    gate = [(t + gate_delay, True) for t in trigs] + [(t + gate_delay + 2e-9, False) for t in trigs]
     gate += [(t + gate_delay, True) for t in early] + [(t + gate_delay + 5e-9, False) for t in early]
     table["v(xcore.fine_out)"] = pulses(time, gate)
-    t0 = [(t + 0.2e-9, True) for t in TRIGS] + [(t + 2.2e-9, False) for t in TRIGS]
+    t0 = [(t + 0.2e-9, True) for t in trigs] + [(t + 2.2e-9, False) for t in trigs]
     table["v(xcore.xline.t0)"] = pulses(time, t0)
     t32 = []
-    for index, t in enumerate(TRIGS):
+    for index, t in enumerate(trigs):
         width = span[index % len(span)]
         t32 += [(t + 0.2e-9 + width, True), (t + 2.2e-9 + width, False)]
     table["v(xcore.xline.t32)"] = pulses(time, t32)
     if out_edges is None:
-        out_edges = [t + 5e-9 for t in TRIGS]
+        out_edges = [t + 5e-9 for t in trigs]
     table["v(trig_out)"] = pulses(time, [(t, True) for t in out_edges]
                                   + [(t + 1e-9, False) for t in out_edges])
-    table["i(vdd)"] = np.full_like(time, current)
+    table["i(vdd)"] = current(time) if callable(current) else np.full_like(time, current)
     return table
 
 
@@ -105,8 +107,9 @@ def test_code_bits_in_order(tmp_path):
 
 
 def test_span_order_does_not_matter(tmp_path):
-    first = top.measure(write(tmp_path, bench(span=(3.0e-9, 3.4e-9))), VDD)
-    second = top.measure(write(tmp_path, bench(span=(3.4e-9, 3.0e-9))), VDD)
+    first = top.measure(write(tmp_path, bench(span=(3.0e-9, 3.4e-9, 3.2e-9))), VDD)
+    second = top.measure(write(tmp_path, bench(span=(3.4e-9, 3.0e-9, 3.2e-9))), VDD)
+    assert first["span_ns"] == pytest.approx(3.2, abs=1e-3)
     assert first["span_ns"] == pytest.approx(second["span_ns"])
     assert first["span_spread_ps"] == pytest.approx(400, abs=1)
     assert second["span_spread_ps"] == pytest.approx(400, abs=1)
@@ -141,3 +144,38 @@ def test_no_calibration_fails(tmp_path):
     table["v(cal_done)"] = np.zeros_like(table["time"])
     with pytest.raises(waves.MeasureError):
         top.measure(write(tmp_path, table), VDD)
+
+
+def test_power_over_whole_periods(tmp_path):
+    # 1 mA in the first period only: the window holds TRIGGERS periods
+    def current(time):
+        return np.where((time >= TRIGS[0]) & (time < TRIGS[0] + PERIOD), -1e-3, 0.0)
+    figures = top.measure(write(tmp_path, bench(current=current)), VDD)
+    assert figures["power_mw"] == pytest.approx(1.8 / top.TRIGGERS, rel=1e-3)
+
+
+def test_current_after_the_window_is_left_out(tmp_path):
+    def current(time):
+        return np.where(time < WINDOW, -1e-3, -5e-3)
+    figures = top.measure(write(tmp_path, bench(current=current)), VDD)
+    assert figures["power_mw"] == pytest.approx(1.8, rel=1e-3)
+
+
+def test_run_shorter_than_the_window_fails(tmp_path):
+    with pytest.raises(waves.MeasureError, match="outside the run"):
+        top.measure(write(tmp_path, bench(end=WINDOW - 0.2e-9)), VDD)
+
+
+def test_trigger_count_after_calibration(tmp_path):
+    for trigs in (TRIGS[:-1], TRIGS + [TRIGS[-1] + PERIOD]):
+        end = trigs[-1] + PERIOD + 0.3e-9
+        with pytest.raises(waves.MeasureError, match="after"):
+            top.measure(write(tmp_path, bench(trigs=trigs, end=end)), VDD)
+
+
+def test_trigger_rate_other_than_100_mhz_fails(tmp_path):
+    for period in (5e-9, 20e-9):
+        trigs = [TRIGS[0] + period * k for k in range(top.TRIGGERS)]
+        end = trigs[-1] + period + 0.3e-9
+        with pytest.raises(waves.MeasureError, match="periods"):
+            top.measure(write(tmp_path, bench(trigs=trigs, end=end)), VDD)
