@@ -229,6 +229,29 @@ The core added 2 fF on the mux output and on the fine line output, which
 coarse_mux and fine_line already load with their own wire estimates. The
 core's two capacitors were removed.
 
+4.5 Length of the whole-circuit run
+-----------------------------------
+
+The whole-circuit bench was cut from 281 ns with ten triggers after
+calibration to 203.1 ns with three: reset is released two reference periods
+earlier, at the same phase, and the run ends 0.3 ns after the third 100 MHz
+period. A first cut moved the coarse code change to 4.3 ns after the early
+trigger falls and the first trigger to 5.8 ns after cal_done. At slow_cold
+the code register opens when t32 falls, so the mux switched while the early
+pulse's fall was still in it; that fall reached fine_out 0.48 ns early,
+inside the power window, and power read 1.8092 mW against 1.8066 mW with ten
+triggers (top, slow_cold). Fix: the early trigger, the code change and the
+first trigger keep the spacing of the ten-trigger bench (6.3 ns after trig
+falls, 8.6 ns after cal_done), moved 6.4 ns earlier with the reset release.
+The 32 static fine bits take a resistor of a kit inverter's output
+resistance at tt and 1 fF in place of 32 bench inverters; 3.6 kOhm on every
+bit shortened the trigger delay by 0.25 ps, and the NMOS side's 1.4 kOhm on
+the low bits brings it within 0.01 ps of the old bench (top, tt). Against the
+ten-trigger bench the span moved by -0.12 ps at tt and -0.28 ps at
+slow_cold, power by +0.05 % and +0.02 %, cal_time and early_margin by up to
+4.5 ps at slow_cold, the final code and every count not at all. The run took
+493 against 674 core-seconds at tt, side by side on one machine.
+
 5 Drawn fine section
 ====================
 
