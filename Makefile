@@ -184,7 +184,7 @@ datasheet-table: setup
 	$(PYTHON) -m char.datasheet_table $(CSV) doc/datasheet_results.rst "$(RUN_NAME)"
 
 # The plots run their benches into $(PLOTS) where a table is missing, one
-# signoff sim at a time (steps about 20 min a corner, top about 17 min).
+# signoff sim at a time (steps about 12 min a corner, top about 8 min).
 # fine simulates the drawn fine section: run make layout first.
 PLOTS        ?= $(BUILD)/plots
 PLOT_CORNERS := tt slow slow_cold fast

@@ -252,6 +252,32 @@ slow_cold, power by +0.05 % and +0.02 %, cal_time and early_margin by up to
 4.5 ps at slow_cold, the final code and every count not at all. The run took
 493 against 674 core-seconds at tt, side by side on one machine.
 
+4.6 Trim search by the span law
+-------------------------------
+
+The binary search of the steps bench ran six or seven trim runs of about
+21 core-seconds each (135 s of a 740 s bench at tt). The search now takes
+the first two probes of the binary search (32, then 16 or 48), then the code
+pair that the law t = a + b / (32 + code) predicts through the two probes
+nearest 3.2 ns, until two adjacent codes bracket it, and keeps the nearer
+one: the code of the binary search in four or five runs. The spans at the
+shared codes equal those of the old runs, and the trim code is 12 at tt and
+39 at slow, the corner nearest a tie (3204.20 ps at 39 against 3195.05 ps at
+40), as in the CI run before (steps, tt and slow).
+
+4.7 Step limit of the path run
+------------------------------
+
+Against a 5 ps run at tt, single coarse steps of the path run at a 20 ps
+limit with trtol of 1 lie -3.0 to +3.3 ps off, and the fine range 3.85 ps
+(41.98 against 38.13 ps), so the 1.5 ps of note 4.1 holds at fast only. A
+10 ps limit holds the steps within -0.5 to +0.9 ps for 687 against about 600
+core-seconds, and a 40 ps limit takes 590 s and is off by up to 3.5 ps: the
+edges, not the limit, set the run time. The path keeps 20 ps. One trigger a
+run from the operating point read delays 0.04 to 2.5 ps off the 100 MHz
+train and was not taken; the 10 ns slots are the datasheet's fastest
+trigger rate and stay (steps, tt).
+
 5 Drawn fine section
 ====================
 
@@ -413,6 +439,22 @@ samples read steps of -30.5 to -31.5 ps, and the sigma of 30 samples was
 samples then read 1.06 to 1.29 ps with a sigma of 0.053 ps (fine_mc, tt,
 extracted fine section). The bench now starts each sample from a nodeset of
 vfbb and triggers 100 ps after the start (notes 5.5 and 5.6).
+
+6.8 Run length and step limit of tap_steps
+------------------------------------------
+
+Each tap run now stops at its out edge, with every delay unchanged to
+0.0001 ps (tt and slow_cold, samples 1 and 2). The next operating point
+from the stopped state failed its direct Newton iteration ("Too many
+iterations"); ``option noopiter`` starts it with gmin stepping and gives the
+same point. A 10 ps limit in place of 20 ps rejects 26 time points in the
+run of tap 15 against 149, runs 38 % faster at tt, and holds single steps
+within -0.11 to +0.27 ps of a 5 ps run where 20 ps was off by up to 0.70 ps
+(tt sample 1, slow_cold sample 5). Sample 5 at slow_cold reads 121.75 ps as
+its largest step against 122.22 ps before and 121.85 ps at 5 ps. Switching
+c4 during one launch to read taps k and k + 16 moved the second delay by
+up to 1.1 ps, ``option bypass`` moved a delay by 0.8 ps, and trtol of 2 and
+3 moved delays by up to 1.6 and 7.7 ps; none was taken (tap_steps).
 
 7 Real-number model
 ===================

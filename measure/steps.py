@@ -10,6 +10,7 @@ tap, applies a 50 mV supply step at tap 31, and finally changes the code from
 0 to 31 at the earliest time that the datasheet allows after a trigger falls.
 """
 
+import math
 import os
 import subprocess
 
@@ -196,25 +197,54 @@ def span(table, vdd):
     return waves.first_after(t32, start, "t32 rise") - start
 
 
+def law_code(spans):
+    """Real code at which the span law meets the target.
+
+    The law is t = a + b / (32 + code), since the starve current is 32 + code
+    LSB, through the two probes nearest the target. None where they give no
+    falling law.
+    """
+    probes = sorted(spans, key=lambda code: abs(spans[code] - TARGET_SPAN))[:2]
+    if len(probes) < 2:
+        return None
+    x1, x2 = (1.0 / (32 + code) for code in probes)
+    slope = (spans[probes[0]] - spans[probes[1]]) / (x1 - x2)
+    if not slope > 0:
+        return None
+    share = (TARGET_SPAN - spans[probes[0]]) / slope + x1
+    return 1.0 / share - 32 if share > 0 else 64.0
+
+
 def trim(span_of_code):
     """Code whose span lies nearest the target; span falls as code rises.
 
-    A binary search finds the largest code whose span is at or above the
-    target, then the nearer of it and the next code is taken.
+    The search brackets the target between the largest code whose span is at
+    or above it and the next code, then takes the nearer of the two, the
+    code that a binary search over the six bits takes. The first two probes
+    are those of the binary search (32, then 16 or 48); each later probe is
+    the code of the bracket pair that the span law predicts, or the middle
+    of the open bracket where the law gives no code inside it.
     """
     spans = {}
-
-    def measured(code):
-        if code not in spans:
-            spans[code] = span_of_code(code)
-        return spans[code]
-
-    code = 0
-    for bit in (32, 16, 8, 4, 2, 1):
-        if measured(code | bit) >= TARGET_SPAN:
-            code |= bit
-    candidates = [candidate for candidate in (code, code + 1) if candidate <= 63]
-    best = min(candidates, key=lambda candidate: abs(measured(candidate) - TARGET_SPAN))
+    above, below = -1, 64           # bracket ends; -1 and 64 lie off the code range
+    code = 32
+    while True:
+        spans[code] = span_of_code(code)
+        if spans[code] >= TARGET_SPAN:
+            above = max(above, code)
+        else:
+            below = min(below, code)
+        if below == above + 1:
+            break
+        estimate = law_code(spans)
+        pair = [] if estimate is None else [math.floor(estimate), math.floor(estimate) + 1]
+        inside = [candidate for candidate in pair if above < candidate < below]
+        code = inside[0] if inside else (above + below + 1) // 2
+    if above < 0:
+        return 0, spans
+    if below > 63:
+        return 63, spans
+    best = min((above, below), key=lambda candidate: abs(spans[candidate] - TARGET_SPAN))
     return best, spans
 
 

@@ -7,10 +7,10 @@ The deck holds the coarse line, its tap buffers and coarse_mux, biased by
 starve_dac and starve_mirror at the code that calibrates the corner, and the
 first fine unit as the mux load. One ngspice session selects taps 0 to 31 in
 turn and runs one launch edge for each, from the operating point, until out
-has risen. Each step is the difference of the t0-to-out delays of two
-adjacent taps, normalised to the span (t0 to t32) of the last run:
-step * 3.2 ns / span, since calibration sets the span and a fixed code
-leaves its error in every step.
+has risen; the last run also holds the t32 rise. Each step is the
+difference of the t0-to-out delays of two adjacent taps, normalised to the
+span (t0 to t32) of the last run: step * 3.2 ns / span, since calibration
+sets the span and a fixed code leaves its error in every step.
 """
 
 import os
@@ -36,9 +36,14 @@ STOP_FIRST   = 1.6e-9       # out of tap 0 by 1.2 ns at slow_cold
 STOP_PER_TAP = 0.125e-9     # a calibrated step is 100 ps
 SPAN_STOP    = 4.5e-9       # t32 by 3.6 ns at slow_cold
 
-# A 20 ps limit with trtol 1 moves single steps by 1.5 ps against a 5 ps run.
-STEP         = 20e-12
-OPTIONS      = ["option trtol=1", "option klu"]
+# Keep the limit at 10 ps with trtol 1: single steps lie within 0.3 ps of a
+# 5 ps run, against 0.7 ps at 20 ps, where steps grow until the truncation
+# test rejects them and the run takes a fifth longer. Start every operating
+# point with gmin stepping: a run stopped at its out edge leaves the chain
+# mid-edge, and a direct Newton from there fails.
+STEP         = 10e-12
+STOP_SHARE   = 0.9          # a run stops once out passes this share of vdd
+OPTIONS      = ["option trtol=1", "option klu", "option noopiter"]
 COLUMNS      = ["v(vdd)", "v(xline.t0)", "v(xline.t32)", "v(out)"]
 LEVELS       = ["coarse_line", "coarse_mux", "fine_unit", "fbb_ref"]
 
@@ -102,11 +107,18 @@ def deck(root, vdd, code):
 
 
 def tap_commands(tap, vdd):
-    """Select one tap and run its launch; each code bit drives an inverter."""
+    """Select one tap and run its launch; each code bit drives an inverter.
+
+    Each run stops at the first time point with out above STOP_SHARE of
+    vdd; stop_of(tap) bounds a run whose out fails. t32 rises before out of
+    tap 31, since a tap-to-out delay is several steps, and span() fails on a
+    last run without it.
+    """
     saved = " ".join(COLUMNS)
     commands = [f"alter vcode{bit} dc = {0.0 if (tap >> bit) & 1 else vdd}" for bit in range(5)]
+    commands.append(f"stop when v(out) > {STOP_SHARE * vdd:.4g}")
     return commands + [f"tran {STEP:.3e} {stop_of(tap):.6e} 0 {STEP:.3e}",
-                       f"wrdata {table_name(tap)} {saved}", "destroy all"]
+                       f"wrdata {table_name(tap)} {saved}", "destroy all", "delete all"]
 
 
 # ---------------------------------------------------------------------------
@@ -114,7 +126,7 @@ def tap_commands(tap, vdd):
 # ---------------------------------------------------------------------------
 
 def tap_delay(table, tap):
-    """t0 rise to the one out rise of the run of one tap."""
+    """t0 rise to the one out rise of the run of one tap; out ends high."""
     time = table["time"]
     level = table["v(vdd)"][0] / 2
     if not level > 0:
@@ -127,6 +139,8 @@ def tap_delay(table, tap):
         raise waves.MeasureError(f"run of tap {tap}: out rises {out.size} times, expected 1")
     if out[0] < t0[0]:
         raise waves.MeasureError(f"run of tap {tap}: out rises before t0")
+    if table["v(out)"][-1] < level:
+        raise waves.MeasureError(f"run of tap {tap}: out is low at the end of the run")
     return out[0] - t0[0]
 
 

@@ -35,19 +35,68 @@ def nominal(step=100e-12, fine=40e-12, push=10e-12):
 # Trim search
 # ---------------------------------------------------------------------------
 
+def binary_trim(span_of_code):
+    """The six-bit binary search and nearer-of-two choice of the first trim."""
+    code = 0
+    for bit in (32, 16, 8, 4, 2, 1):
+        if span_of_code(code | bit) >= steps.TARGET_SPAN:
+            code |= bit
+    candidates = [candidate for candidate in (code, code + 1) if candidate <= 63]
+    return min(candidates, key=lambda candidate: abs(span_of_code(candidate) - steps.TARGET_SPAN))
+
+
 def test_trim_finds_the_nearest_code():
     code, spans = steps.trim(lambda code: 3.2e-9 * 68 / (32 + code))
     assert code == 36
-    assert len(spans) <= 7
+    assert len(spans) <= 4
     code, _ = steps.trim(lambda code: 3.2e-9 * 68.4 / (32 + code))
     assert code == 36
     code, _ = steps.trim(lambda code: 3.2e-9 * 68.6 / (32 + code))
     assert code == 37
 
 
+def test_trim_takes_the_code_of_the_binary_search():
+    """Laws with a floor and a square term, codes 0 to 63; few probes."""
+    rng = np.random.default_rng(7)
+    counts = []
+    for _ in range(300):
+        floor = rng.uniform(0, 1.5e-9)
+        charge, square = rng.uniform(60e-9, 200e-9), rng.uniform(0, 2e-6)
+        law = lambda code: floor + charge / (32 + code) + square / (32 + code) ** 2
+        code, spans = steps.trim(law)
+        assert code == binary_trim(law)
+        assert all(spans[probe] == law(probe) for probe in spans)
+        assert list(spans)[:2] in ([32, 16], [32, 48])
+        if 2 <= code <= 61:
+            counts.append(len(spans))
+    assert max(counts) <= 6 and np.mean(counts) <= 4.5
+
+
+def test_trim_bracket_is_measured_and_nearer_taken():
+    # 12 nearer (3.25 and 3.18 ns), then 11 nearer (3.21 and 3.15 ns)
+    for near_low, code in ((False, 12), (True, 11)):
+        def law(probe):
+            if probe <= 11:
+                return (3.21e-9 if near_low else 3.25e-9) + (11 - probe) * 35e-12
+            return (3.15e-9 if near_low else 3.18e-9) - (probe - 12) * 35e-12
+        found, spans = steps.trim(law)
+        assert found == code
+        assert 11 in spans and 12 in spans
+
+
 def test_trim_at_the_ends_of_the_range():
     assert steps.trim(lambda code: 1e-9)[0] == 0
     assert steps.trim(lambda code: 9e-9)[0] == 63
+    assert steps.trim(lambda code: 3.2e-9 * 96 / (32 + code))[0] == 63
+    assert steps.trim(lambda code: 3.2e-9 * 31 / (32 + code))[0] == 0
+
+
+def test_trim_law_of_two_probes():
+    assert steps.law_code({32: 3.4e-9}) is None
+    # 1 ns floor and 140 ns LSB charge: 3.2 ns at code 31.636
+    law = {code: 1e-9 + 140e-9 / (32 + code) for code in (16, 40)}
+    assert steps.law_code(law) == pytest.approx(140 / 2.2 - 32, abs=1e-6)
+    assert steps.law_code({16: 3e-9, 40: 3.1e-9}) is None
 
 
 # ---------------------------------------------------------------------------

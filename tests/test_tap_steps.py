@@ -125,6 +125,25 @@ def test_output_before_launch_fails():
         tap_steps.tap_delay(table, 4)
 
 
+def test_runt_output_fails():
+    """One out rise that falls again before the run ends is no edge."""
+    time = np.arange(0.0, 3e-9, 2e-12)
+    table = run_table(1e-9, stop=3e-9)
+    table["v(out)"] = synthetic.pulses(time, [(T0 + 1e-9, True), (T0 + 1.1e-9, False)], VDD, EDGE)
+    with pytest.raises(waves.MeasureError):
+        tap_steps.tap_delay(table, 4)
+
+
+def test_each_run_stops_at_its_out_edge():
+    for tap in (0, 17, 31):
+        commands = tap_steps.tap_commands(tap, VDD)
+        stop = commands.index("stop when v(out) > 1.62")
+        run = next(index for index, command in enumerate(commands) if command.startswith("tran"))
+        assert stop < run
+        assert commands[-1] == "delete all"
+    assert "option noopiter" in tap_steps.OPTIONS
+
+
 def test_missing_t32_fails():
     table = run_table(1e-9, span=6e-9)
     with pytest.raises(waves.MeasureError):
