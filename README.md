@@ -139,7 +139,7 @@ the fine section):
 `make layout` needs a Python with the klayout module (`$PYTHON_EXE`, by
 default `python3`). `make calibrate` runs the whole circuit (every block as
 transistors and the whole logic under ngspice's d_cosim with Icarus) for
-281 ns and takes about 20 minutes on one core with the KLU solver.
+203 ns and takes about 8 minutes on one core with the KLU solver.
 
 ## 5 Sign-off
 
@@ -148,9 +148,11 @@ specification at the corners tt, slow, slow_cold and fast. Only a last line
 of SIGNOFF PASS is signed off. `make signoff` runs it on the whole circuit,
 and `.ci/run` runs the whole check on a clean clone: both configurations,
 `signoff/alchron.toml` (kind models, every row) and `signoff/fine_line.toml`
-(kind analog, the drawn fine section), side by side. Items not met stand in
-`signoff/pending`, each with its reason and figure, and `make pending`
-prints them.
+(kind analog, the drawn fine section), one after the other, each with
+as many simulation jobs as the machine has cores. It prints the run's
+minutes and core-minutes (user and system time of every process) last.
+Items not met stand in `signoff/pending`, each with its reason and figure,
+and `make pending` prints them.
 
 The logic's benches need Icarus Verilog, and its flow bench needs OpenROAD,
 Yosys and the OpenROAD flow scripts (`$FLOW_HOME`, platform sky130hd), all
