@@ -430,7 +430,7 @@ Total                  51              160.6 ns from reset release at tt
 
 The calibration at each corner is summarised in the following table, from
 the top bench (whole circuit, logic under co-simulation) and the trim search
-of the steps bench, both in the CI run of 2026-12-21, commit 3fb4f0c
+of the steps bench, both in the CI run of 2026-12-21, commit 963b34e
 (schematic, fine_line extracted). The trim search finds the code whose span
 lies nearest 3.2 ns by direct simulation, and the search of the logic lands
 within one code of it.
@@ -477,7 +477,7 @@ fast       ff       1.98 V  -40 C   low R, C
 
 The following table gives every row of the specification and the project's
 own rows, with the limit, the result at each corner and the netlist that
-made it, from the CI run of 2026-12-21, commit 3fb4f0c (``signoff run
+made it, from the CI run of 2026-12-21, commit 963b34e (``signoff run
 signoff/alchron.toml``). A blank cell is a corner that the row does not
 judge. A mismatch row gives the worst of its samples at each corner. In the
 netlist column, schematic means the kit's models with estimated junction
@@ -550,7 +550,8 @@ following figure.
 
 The delay against the fine code at tt is shown in the following figure. The
 fine bench drives the extracted fine section from the mux output driver and
-loads it with the output gate and buffer.
+loads it with the output gate and buffer, and runs each code from its
+settled operating point.
 
 .. figure:: fine_delay.png
 
@@ -579,7 +580,9 @@ signoff/alchron.toml model`` at each corner on 2026-12-21 (``make
 model-params``; schematic with fine_line extracted). The trim code is the
 code whose transistor span lies nearest 3.2 ns. The delays are compared
 with both DAC codes at the trim code. The CI figures of rows model_code,
-model_delay and model_dac_dnl are in section 6.2.
+model_delay and model_dac_dnl are in section 6.2. In CI, row model_dac_dnl
+reads bench model_dac, which runs the model's DAC block alone, so that its
+planted fault does not run the whole model bench again.
 
 =============  ==========  =========  ==========  ============  ===========
 Corner         Model code  Trim code  Code error  Delay error   DNL (LSB)
@@ -703,7 +706,7 @@ at the left end.
 
 The block measures 7,850 um2 with 549 fF of extracted wiring. It is clean in
 DRC, matches its schematic in LVS and passes fine_median on its extracted
-netlist at tt, slow_cold and fast (CI run of 2026-12-21, commit 3fb4f0c). The
+netlist at tt, slow_cold and fast (CI run of 2026-12-21, commit 963b34e). The
 layout is shown in the following figure.
 
 .. figure:: fine_line_layout.png
@@ -715,9 +718,10 @@ layout is shown in the following figure.
 =============
 
 The items of ``signoff/pending`` are listed in the following table. Each is
-printed by every sign-off run until it is met. Every part of the
-specification is built; the items are figures that are measured and not
-met, and the two stretch rows.
+printed by every sign-off run until it is met. The items are figures that
+are measured and not met, the two stretch rows, the drawn coarse line,
+whose locked row has no configuration yet, and four findings of the design
+review that are recorded and not yet mended.
 
 .. list-table::
    :header-rows: 1
@@ -726,7 +730,7 @@ met, and the two stretch rows.
    * - Item
      - State
    * - Coarse step under mismatch
-     - The largest step is 122.2 ps at slow_cold (sample 5, tap 25 to 26)
+     - The largest step is 121.8 ps at slow_cold (sample 5, tap 25 to 26)
        against 120 ps, and 112.0 ps at tt. Six sizings are recorded in the
        design notes. The next route is a mux leaf of tri-state inverters.
    * - Bias recovery at two crossings
@@ -742,5 +746,19 @@ met, and the two stretch rows.
      - 32 fine units cover 0.28 (fast) to 0.91 (slow_cold) of the largest
        coarse step, against 1.
    * - Supply step (stretch)
-     - A 50 mV supply step moves the total delay by 142 (fast) to 559 ps
+     - A 50 mV supply step moves the total delay by 141 (fast) to 559 ps
        (slow_cold), against 15 ps.
+   * - Drawn coarse line
+     - The coarse line is simulated as a schematic with estimated wire loads.
+       Its locked row, line_steps, needs the drawn and extracted line.
+   * - Code write near a trigger (R22)
+     - The code latch closes when busy rises, not on trig, so a code written
+       just after a trigger can reach the mux during the pulse.
+   * - Bias start-up (R23)
+     - The bias settles about 186 ns after iref appears, and no reset rule
+       covers it yet.
+   * - Bias at the last decision (R24)
+     - At fast the search ends at code 5 where the settled core selects 4.
+   * - Model code reference (R25)
+     - model_code compares the model's search with the trim code rather than
+       with the code that the transistor detector selects.

@@ -64,7 +64,7 @@ which is drawn and judged on its extracted netlist. "CI" means the
    * - R8
      - A 600 ns whole-circuit run of about 1,000 BSIM4 devices takes about 19 minutes, so CI cannot hold four corners in 30 minutes.
      - Moderate
-     - top is cut to 261 ns (calibration and ten triggers). The coarse steps, fine range and supply step moved to the steps bench.
+     - top is cut to 203 ns (calibration, an early trigger and three triggers). The coarse steps, fine range and supply step moved to the steps bench.
      - Run times in section 2. CI exceeds its aim of 30 minutes: a 10 ps step limit is needed for the span (design notes 4.1).
    * - R9
      - If iref arrives late or the right code lies outside the range, the search ends at 0 or 63 and cal_done rises with a span 28 % short, and nothing shows it.
@@ -105,7 +105,7 @@ which is drawn and judged on its extracted netlist. "CI" means the
      - The coarse step rows are judged without mismatch, with nominal extremes of 96.0 and 111.9 ps at slow_cold. The mux showed 13 to 24 ps of tap-to-output skew over 10 mismatch samples at tt, and a step from tap k to k + 1 crosses two independent tap buffers and leaf gates, so a step can exceed 120 ps.
      - Serious
      - A skewed tap buffer at the kit input load, gates at 4 times kit, buffers at 5 times kit, a rebuffer after level 1, and levels 2 to 5 as two parallel cells (design notes 6.1 to 6.3).
-     - tap_steps (chain, tap buffers and mux at each corner's code, steps scaled to span / 32), 10 samples at tt and slow_cold (rows tap_step_low, tap_step_high): tap_step_low met, smallest step 88.1 ps at tt and 80.9 ps at slow_cold; tap_step_high met at tt (112.0 ps) and missed at slow_cold, 122.2 ps in sample 5 (tap 25 to 26) against 120 ps (CI, schematic). The row stays unmet and listed after six recorded sizings (design notes 6.1 to 6.3). The nominal steps of steps (rows coarse_step_low and coarse_step_high) are 95.3 to 104.5 ps over the four corners (CI, schematic).
+     - tap_steps (chain, tap buffers and mux at each corner's code, steps scaled to span / 32), 10 samples at tt and slow_cold (rows tap_step_low, tap_step_high): tap_step_low met, smallest step 88.3 ps at tt and 80.9 ps at slow_cold; tap_step_high met at tt (112.0 ps) and missed at slow_cold, 121.75 ps in sample 5 (tap 25 to 26) against 120 ps (CI of commit 963b34e, schematic, 10 ps step limit; 122.2 ps at the 20 ps limit before). The row stays unmet and listed after six recorded sizings (design notes 6.1 to 6.3). The nominal steps of steps (rows coarse_step_low and coarse_step_high) are 96.8 to 103.5 ps over the four corners (same run).
    * - R17
      - Calibration ended at code 60 of 63 at slow_cold. A reference 3 % low, 2 % of diode mismatch or a droop of tens of millivolts leaves the search at 63 with cal_fail high.
      - Serious
@@ -119,8 +119,8 @@ which is drawn and judged on its extracted netlist. "CI" means the
    * - R19
      - CI took 42 to 53 minutes against its aim of 30, before the drawn block's configuration was added.
      - Moderate
-     - top and steps use the KLU solver; the fine benches keep the default solver; the two configurations run side by side.
-     - Run times in section 2. CI took 49 and then 42 minutes on the clean-clone runs of the landing that brought the drawn block, and 78 minutes once the model, the logic benches, the flow and two more faults were added, against the aim of 30 (section 2). Not met, and recorded.
+     - top, steps and tap_steps use the KLU solver; the fine benches keep the default solver. CI starts no more simulation jobs than the machine has cores, top runs three triggers, steps trims by the span law, tap_steps stops each run at its out edge, the fine benches run each code from a settled operating point, and the DAC fault runs the model's DAC block alone.
+     - Run times in section 2. CI took 49 and then 42 minutes on the clean-clone runs of the landing that brought the drawn block, and 78 minutes (577 core-minutes) once the model, the logic benches, the flow and two more faults were added. After the cuts of section 2 the clean-clone CI run of commit 963b34e took 25 minutes and 176 core-minutes on eight cores, with every row, corner, sample and fault of the run before. The aim of 30 minutes is met on this machine.
    * - R20
      - The falling-edge sample of pd_fast fed the search across half a reference cycle, and the path failed setup by 0.57 ns at the slow corner with a 5 % derate. The path from the search state to sel_ref was a half cycle with logic in it too.
      - Serious
@@ -135,58 +135,126 @@ which is drawn and judged on its extracted netlist. "CI" means the
 2 Run times
 ===========
 
-The following table gives the wall-clock time of each bench in the
-clean-clone CI run of 2026-12-21, commit 3fb4f0c, on this machine of eight
-cores, with the benches sharing the cores (R8, R19). The times of the
-landing before it, which had no model, logic benches or flow, are given in
-brackets. The solver comparison ran top and steps at tt twice on the same
-deck, side by side.
+The following table gives the cost of each bench. The first two columns
+give the core time (user and system time) of one run at tt before and after
+the cuts, each measured by ``/usr/bin/time signoff sim`` on this machine of
+eight cores with up to five other simulation jobs beside it. The last two
+give the core-minutes of the whole CI run: before, from the wall times of the
+clean-clone run of commit 3fb4f0c, which started ten simulation jobs on
+eight cores; after, from the run times of the clean-clone run of commit
+963b34e, which started one simulation job a core, each a single thread.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 32 50
+   :widths: 14 8 12 12 10 10 34
 
    * - Bench
-     - Time
-     - Content
+     - Runs in CI
+     - Core time at tt, before
+     - Core time at tt, after
+     - CI core-min, before
+     - CI core-min, after
+     - Cut
    * - top
-     - 23 to 32 min a corner (16 to 21)
-     - 281 ns whole circuit at a 10 ps step limit, the whole logic under d_cosim, KLU. At tt the default solver took 1,528 s and KLU 1,002 s, with equal figures (span 3.1916 ns, code 18, power 1.6726 mW; first landing).
+     - 4
+     - 674 s
+     - 493 s
+     - about 110
+     - 38.5
+     - Reset released two periods earlier, three triggers after calibration in place of ten, static fine bits through a source resistance (design notes 4.5).
    * - steps
-     - 27 to 34 min a corner (18 to 23)
-     - six or seven trim runs at 10 ps, then the delay path at 20 ps, KLU. At tt the default solver took 2,123 s and KLU 1,317 s; the smallest step moved by 0.05 ps and every other figure was equal.
-   * - model
-     - 7.5 to 9 min a corner
-     - DAC at 64 codes, trim search, fit spans and paths, detector bisection and fine codes 0 to 32 on transistors, then the model in Icarus
-   * - fine
-     - 12 to 14 min a corner (4 to 6)
-     - codes 0 to 32 on the extracted fine section, default solver: KLU was 13 % faster but moved single steps by 0.015 ps (design notes 5.4)
-   * - fine_mc
-     - about 1 min a sample, 30 samples (22 s)
-     - two triggers, one unit in the middle of the extracted fine section
+     - 4
+     - 740 s
+     - 713 s
+     - about 120
+     - 53.7
+     - Trim search by the span law, four or five runs in place of six or seven (notes 4.6). The path run, about 600 s, is set by its edges, not by the step limit (notes 4.7).
    * - tap_steps
-     - 5.3 to 6.8 min a sample, 20 samples (about 4 min)
-     - 32 tap runs from the operating point, KLU
+     - 20 samples
+     - 140 s a sample
+     - 87 s a sample
+     - about 120
+     - 38.9
+     - Each run stops at its out edge; a 10 ps limit in place of 20 ps rejects fewer steps and is more accurate (notes 6.8).
+   * - fine
+     - 4, and 3 in fine_line.toml
+     - 181 s
+     - 133 s
+     - about 91
+     - 11.2 and 7.9
+     - One short run a code from a settled operating point in place of 34 windows of 110 ns (notes 5.5, 5.6).
+   * - fine_mc
+     - 30 samples
+     - 410 s for 30
+     - 259 s for 30
+     - about 30
+     - 4.6
+     - Two short runs a sample from a settled operating point in place of a 300 ns settling time.
+   * - model
+     - 4
+     - 178 s
+     - 143 s
+     - about 33
+     - 13.4
+     - The faster trim search of steps.
+   * - Faults
+     - 3
+     - 
+     - 
+     - about 16
+     - 0.5
+     - dac_leg_weight fails model_dac_dnl on bench model_dac, the model's DAC block alone (about 5 s a corner), in place of four more runs of the model bench.
    * - dac_range
-     - 37 to 51 s a run, 14 runs
-     - spans at codes 63 and 0
-   * - logic, reset, flow
-     - 11 s, 1 s and 4.6 min
-     - RTL with the model at four parameter sets, RTL reset test, stock OpenROAD flow on two cores
+     - 14
+     - 19 s
+     - 19 s
+     - about 10
+     - 3.6
+     - None.
+   * - flow, logic, reset
+     - 1 each
+     - 153 s, 7 s
+     - 153 s, 7 s
+     - about 9
+     - about 3
+     - None; the flow takes two cores.
+   * - Tests, RTL, layout
+     - 1
+     - 
+     - 
+     - about 1
+     - about 1
+     - None.
    * - CI, whole
-     - 78 min (42 min)
-     - unit tests, layout, then both configurations side by side: whole-circuit spec check 3,632 s and its three faults 981 s
+     - 
+     - 
+     - 
+     - 577 (78 min)
+     - 176.0 (25 min)
+     - Configurations one after the other, each with one simulation job a core.
 
-Each transistor bench took 40 to 160 % longer than in the run before,
-although only top changed in length (by 8 %) and in size (the logic's 37
-more outputs behind bench inverters). In that CI run the flow's two cores and
-the fine section's configuration ran beside the eight jobs of the whole
-circuit, and runs outside CI took one to two more cores for about 20
-minutes; the cause of the rest of the slowdown was not analysed. The model
-bench and the faults on it add about 60 core-minutes. CI misses its aim of
-30 minutes by 48 minutes in this run. Further cuts need shorter benches (for
-example fewer taps in tap_steps a run, or a shorter trim in steps), not
-fewer corners or samples.
+The whole run took 25 minutes on eight cores (1,250 s of sign-off of the
+whole circuit, 27 s of its faults, 3 minutes for the drawn fine section) and
+176.0 core-minutes, of which about 166 were the benches of the whole
+circuit. Each bench ran 17 to 35 % longer in CI, with seven other jobs
+beside it, than in the measurements at tt; the cause was not analysed. Most
+of the saving against the run
+before comes from the job count: in that run ten simulation jobs shared eight
+cores, and a run of top took 23 to 32 minutes against 11 minutes alone. A
+run on two cores was not made; at 176 core-minutes it needs about 90 minutes
+of wall time, and its longest single run (steps at fast, 15 minutes) fits
+within that.
+
+Every figure of the run lies within its checked accuracy of the run before.
+The final codes, trim codes and counts are unchanged, the spans of top agree
+within 0.3 ps and the figures of steps within 0.05 ps (cal_time and
+early_margin within 4.5 ps at slow_cold, design notes 4.5), and power reads
+1.942 against 1.941 mW. The tap_steps figures moved by up to 0.5 ps with the tighter step
+limit, toward a 5 ps run (tap_step_high 121.75 against 122.22 ps, 121.85 ps
+at 5 ps). The fine median and smallest step moved by at most 0.025 ps,
+within the bench's step-to-step simulator scatter, and the median at tt by
+0.0001 ps. fine_sigma reads 0.0550 against 0.0535 ps; single samples carry
+about 0.04 ps of simulator error in either form of the bench (notes 5.6).
 
 3 Span error budget
 ===================

@@ -74,7 +74,7 @@ table.
 ## 3 Results
 
 The following table gives the specification's rows and the project's own rows
-with the figures of the clean-clone CI run of 2026-12-21, commit 3fb4f0c
+with the figures of the clean-clone CI run of 2026-12-21, commit 963b34e
 (`signoff run signoff/alchron.toml` at tt, slow, slow_cold and fast). The
 fine section is drawn, and the benches that simulate it use its extracted
 netlist (C only) with the rest of the circuit on the schematic (the kit's
@@ -92,9 +92,9 @@ gives every figure at every corner.
 | Smallest coarse step (coarse_step_low) | at least 80 ps | 96.8 ps | schematic, fine_line extracted | tt | met |
 | Largest coarse step (coarse_step_high) | at most 120 ps | 103.5 ps | schematic, fine_line extracted | fast | met |
 | Power at 100 MHz, tt (power) | at most 2 mW | 1.94 mW (analog core; the logic draws 0.50 mW during calibration, flow at tt) | schematic, fine_line extracted | tt | met |
-| Median fine step (fine_median) | 0.5 to 4 ps | 0.88 to 2.99 ps | fine_line extracted | fast | met |
+| Median fine step (fine_median) | 0.5 to 4 ps | 0.87 to 2.98 ps | fine_line extracted | fast | met |
 | Smallest fine step (fine_monotonic) | at least 0.01 ps | 0.82 ps | fine_line extracted | fast | met |
-| Fine step sigma, 30 samples (fine_sigma) | at most 0.5 ps | 0.053 ps | fine_line extracted | tt | met |
+| Fine step sigma, 30 samples (fine_sigma) | at most 0.5 ps | 0.055 ps | fine_line extracted | tt | met |
 | Model against transistors, DAC code (model_code) | at most 1 | 0 to 1 | model against schematic, fine_line extracted | slow | met |
 | Model against transistors, delay at the top code (model_delay) | at most 10 ps | 0.41 to 1.99 ps | model against schematic, fine_line extracted | slow_cold | met |
 | Self-checking logic bench around the model (logic_bench) | 0 failures | 0 of 51 cases at each of four model corners | RTL with the model | | met |
@@ -109,12 +109,12 @@ gives every figure at every corner.
 | Calibration at code 0 or 63 (cal_flag) | 0 | 0, codes 5 to 49 | schematic, fine_line extracted | all alike | met |
 | Fine code 32 on the path at tap 31 (fine_on_path) | at least 0.32 ps | 28.8 to 94.5 ps | schematic, fine_line extracted | fast | met |
 | Extra outputs after a 0 to 31 code change (code_change) | 0 | 0 | schematic, fine_line extracted | all alike | met |
-| Smallest step under mismatch, tt and slow_cold (tap_step_low) | at least 80 ps | 80.9 ps (tt 88.1 ps) | schematic, 10 samples | slow_cold | met |
-| Largest step under mismatch, tt and slow_cold (tap_step_high) | at most 120 ps | 122.2 ps (tt 112.0 ps) | schematic, 10 samples | slow_cold | unmet, pending |
+| Smallest step under mismatch, tt and slow_cold (tap_step_low) | at least 80 ps | 80.9 ps (tt 88.3 ps) | schematic, 10 samples | slow_cold | met |
+| Largest step under mismatch, tt and slow_cold (tap_step_high) | at most 120 ps | 121.8 ps (tt 112.0 ps) | schematic, 10 samples | slow_cold | unmet, pending |
 | Span at code 63 with 36 uA (dac_range_top) | below 3.2 ns | 2.07 to 3.14 ns | schematic | slow_cold | met |
 | Span at code 0 with 44 uA (dac_range_bottom) | above 3.2 ns | 3.30 to 4.62 ns | schematic | fast | met |
 | The same, 10 samples at tt (two mismatch rows) | below and above 3.2 ns | 2.420 to 2.444 and 3.559 to 3.630 ns | schematic | tt | met |
-| DAC DNL over every code (model_dac_dnl) | at most 0.25 LSB | 0.0010 to 0.0022 LSB | schematic (the model bench's DAC run) | slow_cold | met |
+| DAC DNL over every code (model_dac_dnl) | at most 0.25 LSB | 0.0010 to 0.0022 LSB | schematic (bench model_dac, the model's DAC block) | slow_cold | met |
 
 The final DAC codes of top are 12, 40, 49 and 5 at tt, slow, slow_cold and
 fast, and those of the model 12, 40, 49 and 4. The logic, reset and flow
@@ -123,8 +123,8 @@ mirror diode finger (dac_range_bottom), a DAC leg of the wrong weight
 (model_dac_dnl) and the line-busy flag cleared on the wrong edge of tail
 (logic_bench), fail their rows in the same run, and the layout fault of
 the fine section (the vfbb strap cut short before the last unit) fails LVS in
-`signoff/fine_line.toml`. The whole check took 78 minutes on this machine of
-eight cores.
+`signoff/fine_line.toml`. The whole check took 25 minutes and 176
+core-minutes on this machine of eight cores.
 
 ## 4 Quick start
 
