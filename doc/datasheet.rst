@@ -450,8 +450,8 @@ The limit of the calibration time is 200 ns and that of the span 3.104 to
 .. figure:: calibration.png
 
    DAC code, reset, select, status and trigger against time at tt (top
-   bench, ``signoff sim`` of 2026-12-21 with the logic of this datasheet,
-   schematic with fine_line extracted). The dashed lines mark reset release
+   bench, CI run of 2026-12-21, commit 963b34e, with the logic of this
+   datasheet, schematic with fine_line extracted). The dashed lines mark reset release
    and cal_done.
 
 6 Electrical characteristics
@@ -545,8 +545,8 @@ following figure.
 
    trig to trig_out delay (upper) and the step from code k - 1 to k (lower)
    against coarse code k at fine code 0, tt, slow, slow_cold and fast, with
-   the 80 and 120 ps step limits dashed (steps bench, path run,
-   ``signoff sim`` of 2026-12-21, schematic with fine_line extracted).
+   the 80 and 120 ps step limits dashed (steps bench, path run, CI run of
+   2026-12-21, commit 963b34e, schematic with fine_line extracted).
 
 The delay against the fine code at tt is shown in the following figure. The
 fine bench drives the extracted fine section from the mux output driver and
@@ -555,9 +555,9 @@ settled operating point.
 
 .. figure:: fine_delay.png
 
-   Delay change against fine code at tt (fine bench, ``signoff sim`` of
-   2026-12-21, extracted fine_line with schematic driver and load). The
-   median step is 1.165 ps and the range 37.5 ps, as in the CI run.
+   Delay change against fine code at tt (fine bench, CI run of 2026-12-21,
+   commit 963b34e, extracted fine_line with schematic driver and load). The
+   median step is 1.165 ps and the range 37.5 ps.
 
 7 Model results
 ===============
