@@ -30,6 +30,7 @@ Alchron whole circuit: reset, calibration, an early trigger and three triggers
 .param triggers    = 3          $ as measure/top.py
 .param trig_rate   = 10n
 .param trig_width  = 2n
+.csparam finish   = {first_trig + triggers * trig_rate + 0.3n}
 
 * ---------------------------------------------------------------------------
 * Supplies
@@ -242,8 +243,7 @@ save v(rst_n) v(cal_done) v(cal_fail) v(trig) v(trig_out) v(sel_ref) v(out_en)
 +    v(xcore.fine_out) i(vdd)
 * Keep the 10 ps step limit: it holds the span within 7 ps of a 5 ps run,
 * where a 50 ps limit moved it by over 100 ps.
-* Stop at first_trig + triggers * trig_rate + 0.3n.
-tran 10p 203.1n
+tran 10p $&finish
 wrdata top.txt v(rst_n) v(cal_done) v(cal_fail) v(trig) v(trig_out) v(sel_ref)
 +      v(out_en) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 +      v(xcore.xline.t0) v(xcore.xline.t32) v(xcore.fine_out) i(vdd)
