@@ -91,7 +91,7 @@ endef
 char: char-line char-cell char-mirror char-dnl char-pd char-front char-mux char-fbb
 
 char-line: setup
-	$(call characterise,line_span,tt slow slow_cold fast)
+	$(call characterise,line_span,tt slow slow_cold fast fast_hot)
 
 char-cell: setup
 	$(call characterise,cell_current,tt)
@@ -100,16 +100,16 @@ char-mirror: setup
 	$(call characterise,mirror_settle,tt slow slow_cold)
 
 char-dnl: setup
-	$(call characterise,dac_dnl,tt slow_cold fast)
+	$(call characterise,dac_dnl,tt slow_cold fast fast_hot)
 
 char-pd: setup
-	$(call characterise,pd_aperture,tt slow slow_cold fast)
+	$(call characterise,pd_aperture,tt slow slow_cold fast fast_hot)
 
 char-front: setup
-	$(call characterise,front_skew,tt slow_cold fast)
+	$(call characterise,front_skew,tt slow_cold fast fast_hot)
 
 char-mux: setup
-	$(call characterise,mux_skew,tt slow slow_cold fast)
+	$(call characterise,mux_skew,tt slow slow_cold fast fast_hot)
 
 char-fbb: setup
 	$(call characterise,fbb_recovery,slow)
@@ -154,6 +154,12 @@ crossings: setup
 	done
 	$(PYTHON) -m char.summary crossings $(CHAR)/crossings doc/runs/crossings.txt
 
+# The code each corner needs at 36, 40 and 44 uA, and the current spare at
+# both ends of the DAC range, from line_span and dac_range runs.
+.PHONY: window
+window: setup
+	$(PYTHON) -m char.window doc/runs/window.txt
+
 mismatch: mismatch-pd mismatch-front mismatch-mirror mismatch-dnl
 	$(PYTHON) -m char.summary mismatch $(CHAR)/mismatch doc/runs/mismatch.txt
 
@@ -187,7 +193,7 @@ datasheet-table: setup
 # signoff sim at a time (steps about 12 min a corner, top about 8 min).
 # fine simulates the drawn fine section: run make layout first.
 PLOTS        ?= $(BUILD)/plots
-PLOT_CORNERS := tt slow slow_cold fast
+PLOT_CORNERS := tt slow slow_cold fast fast_hot
 TOP_RUN      ?= $(PLOTS)/top_tt
 
 # Bench $(1) at corner $(2) into folder $(3), unless it holds table $(4).
@@ -216,9 +222,10 @@ plots: setup rtl
 .PHONY: model-params model-codes model-mismatch
 
 MODEL         := $(BUILD)/model
-MODEL_CORNERS := tt slow slow_cold fast
+MODEL_CORNERS := tt slow slow_cold fast fast_hot
 MODEL_PARAMS  := $(foreach corner,$(MODEL_CORNERS),tests/cases/model_$(corner).params)
 MODEL_PARTS   ?= 1000
+PART_CORNERS  := tt slow_cold fast_hot    # code window middle, top and bottom
 
 # One model bench a corner, recorded like the characterisation runs. A
 # failing corner is recorded, and the copy to tests/cases fails at the end.
@@ -241,7 +248,7 @@ model-codes: setup
 model-mismatch: setup
 	mkdir -p $(MODEL)
 	$(PYTHON) -m measure.model mismatch doc/runs/model_mismatch.txt $(MODEL_PARTS) \
-	  tests/cases/model_tt.params tests/cases/model_slow_cold.params 2>&1 \
+	  $(foreach corner,$(PART_CORNERS),tests/cases/model_$(corner).params) 2>&1 \
 	  | tee $(MODEL)/model_mismatch.log
 
 clean:

@@ -1,10 +1,11 @@
 Alchron coarse line span at both ends of the DAC range
 * ---------------------------------------------------------------------------
-* dac_range.sp    span at code 63, 36 uA and code 0, 44 uA
+* dac_range.sp    span at codes 63 and 0, reference low and high
 * ---------------------------------------------------------------------------
-* The first run takes the top code with the reference 10 % low, the second
-* the bottom code with it 10 % high. Calibration holds the span at 3.2 ns
-* only if the first span lies below it and the second above it.
+* The top code runs with the reference 10 % low, the bottom code with it
+* 10 % high. Calibration holds the span at 3.2 ns only if the first span lies
+* below it and the second above it. Each end runs again with 5 % less (top)
+* or more (bottom) reference current, to show the current spare.
 
 .include "$ROOT/cells/coarse_line.spice"
 
@@ -138,12 +139,22 @@ save v(vdd) v(vbp) v(xdac.leg5) v(xline.t0) v(xline.t32)
 * Top code, reference low
 tran 5p 10n
 wrdata dac_range_top.txt v(vdd) v(vbp) v(xdac.leg5) v(xline.t0) v(xline.t32)
+* Top code, 34.2 uA (5 % less)
+alterparam iref_dc = 34.2u
+reset
+tran 5p 10n
+wrdata dac_range_top_spare.txt v(vdd) v(vbp) v(xdac.leg5) v(xline.t0) v(xline.t32)
 * Bottom code, reference high
 alterparam code = 0
 alterparam iref_dc = 44u
 reset
 tran 5p 10n
 wrdata dac_range_bottom.txt v(vdd) v(vbp) v(xdac.leg5) v(xline.t0) v(xline.t32)
+* Bottom code, 46.2 uA (5 % more)
+alterparam iref_dc = 46.2u
+reset
+tran 5p 10n
+wrdata dac_range_bottom_spare.txt v(vdd) v(vbp) v(xdac.leg5) v(xline.t0) v(xline.t32)
 .endc
 
 .end

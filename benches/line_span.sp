@@ -39,7 +39,8 @@ vbench     vbench  0  {vdd}
 * ---------------------------------------------------------------------------
 
 * Reference current from the supply, with a 1 MOhm source resistance
-iiref      vdd     iref  40u
+.param iref_dc  = 40u
+iiref      vdd     iref  {iref_dc}
 riref      vdd     iref  1meg
 
 * Sources drive bench inverters, so they are written inverted.

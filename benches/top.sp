@@ -52,7 +52,8 @@ rreset     reset_source rst_n  1k
 creset     rst_n 0  10f
 
 * Reference current from the supply, with a 1 MOhm source resistance
-iiref      vdd iref  40u
+.param iref_dc     = 40u
+iiref      vdd iref  {iref_dc}
 riref      vdd iref  1meg
 
 * ---------------------------------------------------------------------------

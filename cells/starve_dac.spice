@@ -1,17 +1,22 @@
 * ---------------------------------------------------------------------------
-* starve_dac.spice    6-bit steered current DAC on a 32-LSB base
+* starve_dac.spice    6-bit steered current DAC on a 25-LSB base
 * ---------------------------------------------------------------------------
 
 .subckt starve_dac iref d5 d4 d3 d2 d1 d0 out vdd vss
 
 * Every current comes from one unit NMOS, written as separate instances so
-* that each unit draws its own mismatch. One unit carries 1 LSB (iref / 32).
+* that each unit draws its own mismatch. One unit carries 1 LSB (iref / 29).
 * The units run in weak inversion, where the current mismatch falls with
 * gate area alone: w=1 l=8 has four times the area of w=0.5 l=4 at the same
 * W/L, and halves the DAC share of the bias mismatch.
 
+* The 29-unit diode and the 25-unit base set the window: codes 0 to 63 give
+* 0.86 to 3.03 times iref, a ratio of 3.52 against the 3.31 that keeps 5 %
+* of current spare at code 0 at fast_hot with 44 uA and at code 63 at
+* slow_cold with 36 uA.
+
 * ---------------------------------------------------------------------------
-* Reference diode, 32 units
+* Reference diode, 29 units
 * ---------------------------------------------------------------------------
 
 xdiode0   iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58  $ 8 um2, for matching and output resistance
@@ -43,12 +48,9 @@ xdiode25  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.2
 xdiode26  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
 xdiode27  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
 xdiode28  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
-xdiode29  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
-xdiode30  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
-xdiode31  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
 
 * ---------------------------------------------------------------------------
-* Base leg, 32 units, always on
+* Base leg, 25 units, always on
 * ---------------------------------------------------------------------------
 
 xbase0    legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58  $ unit, as the diode
@@ -76,16 +78,9 @@ xbase21   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.2
 xbase22   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
 xbase23   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
 xbase24   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
-xbase25   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
-xbase26   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
-xbase27   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
-xbase28   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
-xbase29   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
-xbase30   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
-xbase31   legb  iref  vss   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=8     ad=0.29    as=0.29    pd=2.58  ps=2.58
 
 * Always-on switch, so the base leg sees the drop of every bit leg
-xswitchb  out   vdd   legb  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  m=32  $ 0.42 um per unit, as the bit legs
+xswitchb  out   vdd   legb  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  m=25  $ 0.42 um per unit, as the bit legs
 
 * ---------------------------------------------------------------------------
 * Bit 0, 1 unit

@@ -1,24 +1,34 @@
 # ---------------------------------------------------------------------------
-# dac_range.py    span at both ends of the DAC range
+# dac_range.py    span and current spare at both DAC ends
 # ---------------------------------------------------------------------------
 """Span of the coarse line at the two ends of the DAC range.
 
-Reads dac_range_top.txt (code 63, reference 10 % low) and
-dac_range_bottom.txt (code 0, reference 10 % high), written by
-benches/dac_range.sp: time, v(vdd), v(vbp), the drain of the 32-unit DAC leg
-and the chain nodes t0 and t32. The span is t0 rise to t32 rise. vbp and the
-leg drain are averaged over the last nanosecond before the launch, for the
-headroom of the DAC legs at the top code.
+Reads four runs of benches/dac_range.sp: code 63 with the reference 10 %
+low (top) and 5 % lower still (top_spare), code 0 with it 10 % high
+(bottom) and 5 % higher still (bottom_spare). Each table holds time, v(vdd),
+v(vbp), the drain of the 32-unit DAC leg and the chain nodes t0 and t32.
+The span is t0 rise to t32 rise. vbp and the leg drain are averaged over
+the last nanosecond before the launch, for the headroom of the DAC legs at
+the top code.
+
+The current spare of each end comes from the span law t = a + b / I through
+its two runs: the share of starve current that the end can lose (top) or
+gain (bottom) before its span reaches the period.
 """
 
 import os
 
 from measure import waves
 
-RUNS = {"top": "dac_range_top.txt", "bottom": "dac_range_bottom.txt"}
+RUNS = {"top": "dac_range_top.txt", "top_spare": "dac_range_top_spare.txt",
+        "bottom": "dac_range_bottom.txt", "bottom_spare": "dac_range_bottom_spare.txt"}
 COLUMNS = ["v(vdd)", "v(vbp)", "v(xdac.leg5)", "v(xline.t0)", "v(xline.t32)"]
-QUIET = 1e-9              # window before the launch for bias levels
-LEAD = 0.3e-9             # launch to t0 rise, kept out of the window
+QUIET  = 1e-9             # window before the launch for bias levels
+LEAD   = 0.3e-9           # launch to t0 rise, kept out of the window
+PERIOD = 3.2e-9
+
+# Reference current of each spare run against its end's run
+SPARE_CURRENT = {"top": 34.2 / 36.0, "bottom": 46.2 / 44.0}
 
 
 def span(table):
@@ -45,14 +55,37 @@ def run_figures(table, run):
     return figures
 
 
+def spare_pct(end, span_end, span_spare):
+    """Current spare in percent of the end's current, from t = a + b / I.
+
+    The end's run has current 1 and its spare run SPARE_CURRENT[end]. At the
+    top the line must stay faster than the period (span below it) down to
+    the spare; at the bottom slower (span above it) up to the spare.
+    """
+    current = SPARE_CURRENT[end]
+    slope = (span_spare - span_end) / (1 / current - 1)
+    if not slope > 0:
+        raise waves.MeasureError(f"{end}: span does not fall as the current rises "
+                                 f"({span_end * 1e9:.4f} ns, {span_spare * 1e9:.4f} ns)")
+    floor = span_end - slope
+    if not floor < PERIOD:
+        raise waves.MeasureError(f"{end}: span law never reaches the period")
+    crossing = slope / (PERIOD - floor)
+    return (1 - crossing) * 100 if end == "top" else (crossing - 1) * 100
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise waves.MeasureError("SIGNOFF_DIR is not set")
+    spans = {}
     for run, name in RUNS.items():
         table = waves.read_table(os.path.join(folder, name), COLUMNS)
         for figure, value in run_figures(table, run).items():
             waves.emit(figure, value)
+        spans[run] = span(table)[0]
+    for end in ("top", "bottom"):
+        waves.emit(f"spare_{end}_pct", spare_pct(end, spans[end], spans[end + "_spare"]))
 
 
 if __name__ == "__main__":

@@ -63,7 +63,7 @@ PATH_COLUMNS = ["v(trig)", "v(trig_out)", "v(tail)", "v(xcore.xline.t0)",
 
 PERIOD       = 3.2e-9
 REF_AT       = 0.5e-9
-SEARCH_STOP  = 5.5e-9        # pd_fast of the second edge by 4.6 ns at slow_cold
+SEARCH_STOP  = 5.5e-9        # pd_fast of the second edge by 4.3 ns at slow_cold
 SEARCH_COLS  = ["v(ref_clk)", "v(xcore.xline.t0)", "v(xcore.pd_t0)", "v(pd_fast)"]
 SAVED        = sorted(set(PATH_COLUMNS + SEARCH_COLS))
 
@@ -963,12 +963,12 @@ SPAN_LIMIT     = 0.03 * TARGET_SPAN
 def draw_part(values, rng):
     """One part: parameters, DAC currents and fine steps with mismatch.
 
-    Each DAC leg of 2^b units, and the 32-unit base, gets an error of
+    Each DAC leg of 2^b units, and the base of steps.BASE_UNITS, gets an error of
     UNIT_SIGMA x sqrt(units) LSB.
     """
     currents = np.array([values[f"i_code_{code}"] for code in range(CODES)])
     _, lsb = dnl(currents)
-    base = rng.normal(0.0, UNIT_SIGMA * np.sqrt(32))
+    base = rng.normal(0.0, UNIT_SIGMA * np.sqrt(steps.BASE_UNITS))
     legs = [rng.normal(0.0, UNIT_SIGMA * np.sqrt(2 ** bit)) for bit in range(6)]
     drawn = currents + lsb * np.array(
         [base + sum(legs[bit] for bit in range(6) if (code >> bit) & 1) for code in range(CODES)])

@@ -26,6 +26,7 @@ TARGET_SPAN  = 3.2e-9
 EDGE         = 30e-12
 TRIG_WIDTH   = 2e-9
 TRIG_RATE    = 10e-9
+BASE_UNITS   = 25           # starve_dac base leg, in LSB
 CODE_AFTER   = 4e-9         # coarse may change this long after trig falls
 SUPPLY_STEP  = 0.05
 OUTPUT_CLEAR = 9e-9         # trig_out has left the line, top code, slow_cold
@@ -200,19 +201,19 @@ def span(table, vdd):
 def law_code(spans):
     """Real code at which the span law meets the target.
 
-    The law is t = a + b / (32 + code), since the starve current is 32 + code
-    LSB, through the two probes nearest the target. None where they give no
+    The law is t = a + b / (BASE_UNITS + code), since the starve current is
+    BASE_UNITS + code LSB, through the two probes nearest the target. None where they give no
     falling law.
     """
     probes = sorted(spans, key=lambda code: abs(spans[code] - TARGET_SPAN))[:2]
     if len(probes) < 2:
         return None
-    x1, x2 = (1.0 / (32 + code) for code in probes)
+    x1, x2 = (1.0 / (BASE_UNITS + code) for code in probes)
     slope = (spans[probes[0]] - spans[probes[1]]) / (x1 - x2)
     if not slope > 0:
         return None
     share = (TARGET_SPAN - spans[probes[0]]) / slope + x1
-    return 1.0 / share - 32 if share > 0 else 64.0
+    return 1.0 / share - BASE_UNITS if share > 0 else 64.0
 
 
 def trim(span_of_code):

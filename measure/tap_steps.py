@@ -26,7 +26,7 @@ from measure.steps import Session, preamble
 
 # Calibrated code of each corner: the code whose line_span span lies nearest
 # 3.2 ns at 40 uA, as the trim of steps takes it
-CODES = {"tt": 12, "slow": 41, "slow_cold": 48, "fast": 5}
+CODES = {"tt": 15, "slow": 40, "slow_cold": 48, "fast": 9, "fast_hot": 4}
 
 TAPS         = 32
 TARGET_SPAN  = 3.2e-9

@@ -9,6 +9,7 @@ from tests import synthetic
 
 VDD  = 1.8
 EDGE = 20e-12
+BASE = steps.BASE_UNITS
 
 
 def line(time, edges):
@@ -46,12 +47,12 @@ def binary_trim(span_of_code):
 
 
 def test_trim_finds_the_nearest_code():
-    code, spans = steps.trim(lambda code: 3.2e-9 * 68 / (32 + code))
+    code, spans = steps.trim(lambda code: 3.2e-9 * (BASE + 36) / (BASE + code))
     assert code == 36
     assert len(spans) <= 4
-    code, _ = steps.trim(lambda code: 3.2e-9 * 68.4 / (32 + code))
+    code, _ = steps.trim(lambda code: 3.2e-9 * (BASE + 36.4) / (BASE + code))
     assert code == 36
-    code, _ = steps.trim(lambda code: 3.2e-9 * 68.6 / (32 + code))
+    code, _ = steps.trim(lambda code: 3.2e-9 * (BASE + 36.6) / (BASE + code))
     assert code == 37
 
 
@@ -62,7 +63,7 @@ def test_trim_takes_the_code_of_the_binary_search():
     for _ in range(300):
         floor = rng.uniform(0, 1.5e-9)
         charge, square = rng.uniform(60e-9, 200e-9), rng.uniform(0, 2e-6)
-        law = lambda code: floor + charge / (32 + code) + square / (32 + code) ** 2
+        law = lambda code: floor + charge / (BASE + code) + square / (BASE + code) ** 2
         code, spans = steps.trim(law)
         assert code == binary_trim(law)
         assert all(spans[probe] == law(probe) for probe in spans)
@@ -87,15 +88,15 @@ def test_trim_bracket_is_measured_and_nearer_taken():
 def test_trim_at_the_ends_of_the_range():
     assert steps.trim(lambda code: 1e-9)[0] == 0
     assert steps.trim(lambda code: 9e-9)[0] == 63
-    assert steps.trim(lambda code: 3.2e-9 * 96 / (32 + code))[0] == 63
-    assert steps.trim(lambda code: 3.2e-9 * 31 / (32 + code))[0] == 0
+    assert steps.trim(lambda code: 3.2e-9 * (BASE + 64) / (BASE + code))[0] == 63
+    assert steps.trim(lambda code: 3.2e-9 * (BASE - 1) / (BASE + code))[0] == 0
 
 
 def test_trim_law_of_two_probes():
     assert steps.law_code({32: 3.4e-9}) is None
-    # 1 ns floor and 140 ns LSB charge: 3.2 ns at code 31.636
-    law = {code: 1e-9 + 140e-9 / (32 + code) for code in (16, 40)}
-    assert steps.law_code(law) == pytest.approx(140 / 2.2 - 32, abs=1e-6)
+    # 1 ns floor and 140 ns LSB charge: 3.2 ns at code 38.636
+    law = {code: 1e-9 + 140e-9 / (BASE + code) for code in (16, 40)}
+    assert steps.law_code(law) == pytest.approx(140 / 2.2 - BASE, abs=1e-6)
     assert steps.law_code({16: 3e-9, 40: 3.1e-9}) is None
 
 
