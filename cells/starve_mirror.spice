@@ -18,9 +18,10 @@ xmp6  vbp  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8  w=12.0  l=0.5   ad=3.48    as
 xmp7  vbp  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8  w=12.0  l=0.5   ad=3.48    as=3.48    pd=24.58  ps=24.58
 
 * Copy, 3.35 times the master, so the vbn diode has the gm to settle the
-* 1.9 pF of starve gates on vbn within the 12.8 ns budget. The ratio centres
-* the code window: 5 % of current spare at both ends with the reference at
-* 36 and 44 uA.
+* 1.9 pF of starve gates on vbn within the 12.8 ns budget. With the DAC's
+* 25-unit base on its 29-unit diode the ratio centres the code window: 8 %
+* of current spare at code 63 at slow_cold with 36 uA and at code 0 at
+* fast_hot with 44 uA.
 xmc0  vbn  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8  w=11.5  l=0.5   ad=3.335   as=3.335   pd=23.58  ps=23.58  $ 322 um, 3.35x master
 xmc1  vbn  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8  w=11.5  l=0.5   ad=3.335   as=3.335   pd=23.58  ps=23.58
 xmc2  vbn  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8  w=11.5  l=0.5   ad=3.335   as=3.335   pd=23.58  ps=23.58
@@ -51,7 +52,7 @@ xmc26 vbn  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8  w=11.5  l=0.5   ad=3.335   as
 xmc27 vbn  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8  w=11.5  l=0.5   ad=3.335   as=3.335   pd=23.58  ps=23.58
 
 * NMOS diode, 9.3 um in all; a cell's 12 um first starve device copies it 1.29 to 1
-xmn0  vbn  vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=3.1   l=0.3   ad=0.899   as=0.899   pd=6.78   ps=6.78   $ with the copy, code 12 at tt, 5 at fast, 48 at slow_cold
+xmn0  vbn  vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=3.1   l=0.3   ad=0.899   as=0.899   pd=6.78   ps=6.78   $ with the copy and the DAC, code 15 at tt, 4 at fast_hot, 48 at slow_cold
 xmn1  vbn  vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=3.1   l=0.3   ad=0.899   as=0.899   pd=6.78   ps=6.78   $ l as the cell starve devices
 xmn2  vbn  vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=3.1   l=0.3   ad=0.899   as=0.899   pd=6.78   ps=6.78
 
