@@ -26,7 +26,7 @@ from measure import fine, steps, top, waves
 SIZE           = (6.0, 4.0)     # inches
 DPI            = 100            # 600 x 400 pixels
 MAX_BYTES      = 60_000
-CORNER_ORDER   = ["tt", "slow", "slow_cold", "fast"]
+CORNER_ORDER   = ["tt", "slow", "slow_cold", "fast", "fast_hot"]
 STEPS_TAPS     = slice(1, 33)   # triggers 1 to 32 run taps 0 to 31 at fine code 0
 STEP_LIMITS_PS = (80, 120)      # rows coarse_step_low and coarse_step_high
 TOP_SIGNALS    = [("rst_n", "v(rst_n)"), ("sel_ref", "v(sel_ref)"), ("cal_done", "v(cal_done)"),

@@ -21,7 +21,7 @@ def write(folder, text):
 
 
 def rows(folder, text):
-    """{row name: [limit, unit, tt, slow, slow_cold, fast, netlist]}."""
+    """{row name: [limit, unit, tt, slow, slow_cold, fast, fast_hot, netlist]}."""
     config = datasheet_table.read_config(datasheet_table.CONFIG)
     values = datasheet_table.read_values(str(write(folder, text)), config)
     table = datasheet_table.table_rows(config, values, str(folder))
@@ -36,14 +36,15 @@ def test_corner_values_land_in_their_columns(tmp_path):
     table = rows(tmp_path, HEADER
                  + "span,fast,3.19232,ns,schematic\n"
                  + "span,tt,3.19429,ns,schematic\n"
-                 + "span,slow_cold,3.21,ns,schematic\n")
+                 + "span,slow_cold,3.21,ns,schematic\n"
+                 + "span,fast_hot,3.1931,ns,schematic\n")
     assert table["span"] == ["3.104 to 3.296", "ns", "3.194", "not run", "3.21", "3.192",
-                             "schematic"]
+                             "3.193", "schematic"]
 
 
 def test_row_of_one_corner_leaves_the_others_blank(tmp_path):
     table = rows(tmp_path, HEADER + "power,tt,1.93686,mW,schematic\n")
-    assert table["power"] == ["at most 2", "mW", "1.937", "", "", "", "schematic"]
+    assert table["power"] == ["at most 2", "mW", "1.937", "", "", "", "", "schematic"]
 
 
 @pytest.mark.parametrize("order", [(88.05, 80.94), (80.94, 88.05)])
@@ -72,8 +73,8 @@ def test_statistic_is_named(tmp_path):
 
 def test_rows_without_values_are_not_run(tmp_path):
     table = rows(tmp_path, HEADER + "power,tt,1.9,mW,schematic\n")
-    assert table["model_code"][2:] == ["not run"] * 5
-    assert table["flow_setup"] == ["at least 0", "ns", "not run", "", "", "", "not run"]
+    assert table["model_code"][2:] == ["not run"] * 6
+    assert table["flow_setup"] == ["at least 0", "ns", "not run", "", "", "", "", "not run"]
 
 
 def test_extracted_block_is_named_beside_the_schematic(tmp_path):
