@@ -89,6 +89,75 @@ ns at slow and 9.0 ns at slow_cold.
 - line_span at a 1 ps step took 4 minutes; a 5 ps step takes 46 s and moves
   the span by 0.08 %.
 
+1.8 Code window at the fastest corner
+-------------------------------------
+
+The corners held one fast corner, ff at 1.98 V and -40 C, on the belief that
+the line is fastest there. It is fastest hot: at a fixed code and reference
+the span falls with temperature. With the first DAC (32-unit diode, 32-unit
+base), code 0 with 44 uA gave 3.094 ns at ff, 1.98 V, 125 C, below the
+period, so a part there with a high reference calibrates to code 0 with
+cal_fail high and a short span (dac_range, schematic, run on a copy of the
+first DAC). The lock now holds that corner as fast_hot.
+
+The window was sized again from the span law t = a + b / I, with I the
+starve current in LSB of a 40 uA reference (1.25 uA). Five dac_range runs at
+fast_hot, code 0, 34 to 46 uA give a = 1.696 ns and b = 49.2 ns (residuals
+within 3 ps), so 3.2 ns needs 32.7 LSB; four runs at slow_cold, code 63, 30
+to 38 uA give a = 2.235 ns and b = 77.5 ns, so 3.2 ns needs 80.3 LSB. With
+44 uA at fast_hot, 36 uA at slow_cold and 5 % of current spare at both ends,
+code 0 must give at most 28.3 and code 63 at least 93.7 LSB of the reference
+in use, a ratio of 3.31 against the 95/32 = 2.97 of the first DAC.
+
+Three routes were open: a smaller base with a larger LSB, a seventh bit (one
+more decision of 22.4 ns, with changes to the logic, the flow and the model),
+or a cell whose span moves less with temperature. The first needs the DAC
+alone. Fix: the reference diode has 29 units and the base leg 25, so codes 0
+to 63 give (25 + code) / 29 of iref, 0.862 to 3.034 times, a ratio of 3.52.
+The mirror, the search and the logic are unchanged. One code now moves 10 %
+more current, and the span step at the lowest code grows with it: 57.0 ps
+from code 2 to 3 at fast_hot with 44 uA (line_span), inside the span budget
+(design review section 3).
+
+The window at every corner is given in the following table, from
+``make window`` (doc/runs/window.txt: line_span runs that bracket 3.2 ns at
+each reference, and dac_range, schematic). The code is the real code at
+which the span crosses the period; the search keeps the largest whole code
+at or above it. The spare is the share of starve current that an end can
+lose (top, code 63 with 36 uA) or gain (bottom, code 0 with 44 uA) before its
+span reaches the period, from the span law through the end's two dac_range
+runs.
+
+=========  =======  =======  =======  ===========  ==============
+Corner     36 uA    40 uA    44 uA    Top spare    Bottom spare
+=========  =======  =======  =======  ===========  ==============
+tt         19.21    14.92    11.39    50.3 %       51.0 %
+slow       46.79    39.80    34.06    19.3 %       148 %
+slow_cold  55.89    47.99    41.50    8.4 %        184 %
+fast       12.23    8.63     5.67     56.0 %       24.0 %
+fast_hot   7.86     4.70     2.09     61.7 %       8.7 %
+=========  =======  =======  =======  ===========  ==============
+
+The ends that bind are the top at slow_cold with 36 uA (8.4 %) and the bottom
+at fast_hot with 44 uA (8.7 %). The spares far from the binding ends are
+extrapolated along the law and show only that those ends are far away. The
+first probe of the search, code 32, gives 2.302 ns (0.72 periods) at
+fast_hot with 44 uA and 3.648 ns (1.14 periods) at slow_cold with 36 uA
+(line_span), so every probe lies within 0.5 to 1.5 periods. The whole
+circuit calibrates at both ends (top, ``signoff sim --at iref_dc``,
+schematic with fine_line extracted): code 2, 3.194 ns, cal_fail low at
+fast_hot with 44 uA, where the first DAC ended at code 0; code 5, 3.174 ns at
+fast_hot with 40 uA; code 56, 3.200 ns at slow_cold with 36 uA. At tt the
+code is 15 and the power 1.948 mW (1.942 mW before). The bias at the last
+decision of a search that falls to code 1 with 44 uA, with the reference
+running through the line, is 0.021 LSB off its settled value at fast_hot and
+0.009 LSB at fast (mirror_search, row bias_last_decision).
+
+Rows dac_spare_top and dac_spare_bottom take the span at code 63 with
+34.2 uA and at code 0 with 46.2 uA. Run once on a copy with the first DAC,
+dac_spare_bottom failed at fast_hot (3.024 ns) and dac_spare_top held at
+slow_cold (3.187 ns).
+
 2 Mux, fine section and output
 ==============================
 
