@@ -21,7 +21,7 @@ or per temperature is needed.
 
 Each rising edge of trig leaves trig_out after a fixed delay plus k coarse
 steps minus n fine steps, where k is the coarse code and n the fine code. The
-fixed delay, at coarse and fine code 0, is 2.94 ns at tt and 2.15 to 4.36 ns
+fixed delay, at coarse and fine code 0, is 2.95 ns at tt and 2.16 to 4.36 ns
 over the corners (section 6.2).
 
 1.1 Block diagram
@@ -148,7 +148,7 @@ port order.
    * - d5 .. d0
      - in
      - ref_clk
-     - Starve DAC code, current (32 + code) LSB of 1.25 uA
+     - Starve DAC code, current (25 + code) / 29 of iref
    * - sel_ref
      - in
      - ref_clk
@@ -331,8 +331,8 @@ span may lie outside its limits.
 3.4 DAC code
 ------------
 
-The DAC code sets the starve current to (32 + code) LSB of 1.25 uA with a
-40 uA reference. The search holds it at 32 during reset and leaves the final
+The DAC code sets the starve current to (25 + code) / 29 of iref, that is
+(25 + code) LSB of 1.379 uA with a 40 uA reference. The search holds it at 32 during reset and leaves the final
 code on dac[5:0] after cal_done. A higher code gives a shorter span. The
 final codes at each corner are given in section 5.2.
 
@@ -356,7 +356,8 @@ trig_out load                      30              fF
 =========================  ======  ======  ======  ======
 
 The reference current range is that of the DAC range rows (section 6.2), which
-show that calibration stays off codes 0 and 63 from 36 to 44 uA. Benches
+show that calibration stays off codes 0 and 63 from 36 to 44 uA with 5 % of
+current to spare at both ends (section 5.3). Benches
 drive every input through a real source impedance with 30 ps edges, the
 reference through 50 ohm.
 
@@ -430,7 +431,7 @@ Total                  51              160.6 ns from reset release at tt
 
 The calibration at each corner is summarised in the following table, from
 the top bench (whole circuit, logic under co-simulation) and the trim search
-of the steps bench, both in the CI run of 2026-12-21, commit 963b34e
+of the steps bench, both in the CI run of 2026-12-21, commit 311188d
 (schematic, fine_line extracted). The trim search finds the code whose span
 lies nearest 3.2 ns by direct simulation, and the search of the logic lands
 within one code of it.
@@ -438,11 +439,16 @@ within one code of it.
 =============  ==========  =========  ===========  ==========  =========
 Corner         Final code  Span (ns)  Time (ns)    cal_fail    Trim code
 =============  ==========  =========  ===========  ==========  =========
-tt             12          3.194      160.6        0           12
-slow           40          3.195      160.6        0           39
-slow_cold      49          3.194      160.6        0           48
-fast           5           3.192      160.6        0           5
+tt             15          3.191      160.6        0           15
+slow           40          3.198      160.6        0           40
+slow_cold      48          3.201      160.6        0           48
+fast           8           3.220      160.6        0           8
+fast_hot       5           3.174      160.6        0           4
 =============  ==========  =========  ===========  ==========  =========
+
+With a reference of 44 uA the whole circuit at fast_hot ends at code 2 with a
+span of 3.194 ns, and with 36 uA at slow_cold at code 56 with 3.200 ns, both
+with cal_fail low (``signoff sim`` of top with that reference, same commit).
 
 The limit of the calibration time is 200 ns and that of the span 3.104 to
 3.296 ns. The calibration sequence at tt is shown in the following figure.
@@ -450,9 +456,55 @@ The limit of the calibration time is 200 ns and that of the span 3.104 to
 .. figure:: calibration.png
 
    DAC code, reset, select, status and trigger against time at tt (top
-   bench, CI run of 2026-12-21, commit 963b34e, with the logic of this
+   bench, CI run of 2026-12-21, commit 311188d, with the logic of this
    datasheet, schematic with fine_line extracted). The dashed lines mark reset release
    and cal_done.
+
+5.3 Code window
+---------------
+
+The DAC window holds the period at every corner with the reference anywhere
+from 36 to 44 uA, with current to spare at both ends. The following table
+gives, for each corner and reference, the real code at which the span of the
+line crosses 3.2 ns, and the share of starve current that each end of the
+window can lose (code 63 with 36 uA) or gain (code 0 with 44 uA) before its
+span reaches the period. The figures come from ``make window``
+(doc/runs/window.txt, line_span and dac_range runs of 2026-12-21,
+schematic). The search ends at the largest whole code whose span lies at or
+above the period, within one code (section 5.2).
+
+=========  =======  =======  =======  ===========  ==============
+Corner     36 uA    40 uA    44 uA    Top spare    Bottom spare
+=========  =======  =======  =======  ===========  ==============
+tt         19.21    14.92    11.39    50.3 %       51.0 %
+slow       46.79    39.80    34.06    19.3 %       148 %
+slow_cold  55.89    47.99    41.50    8.4 %        184 %
+fast       12.23    8.63     5.67     56.0 %       24.0 %
+fast_hot   7.86     4.70     2.09     61.7 %       8.7 %
+=========  =======  =======  =======  ===========  ==============
+
+The top end binds at slow_cold and the bottom end at fast_hot. Spares far
+from those ends are extrapolated along the span law and show only that the
+end is far away. The spans at the ends of the window are given in the
+following table, from the same dac_range runs; the rows dac_range_top,
+dac_range_bottom, dac_spare_top and dac_spare_bottom judge them in sign-off.
+
+=========  ============  ==============  ============  ==============
+Corner     Code 63,      Code 63,        Code 0,       Code 0,
+           36 uA (ns)    34.2 uA (ns)    44 uA (ns)    46.2 uA (ns)
+=========  ============  ==============  ============  ==============
+tt         2.404         2.446           3.845         3.754
+slow       3.085         3.110           4.194         4.115
+slow_cold  3.122         3.167           5.024         4.890
+fast       2.051         2.099           3.603         3.504
+fast_hot   2.110         2.145           3.331         3.253
+=========  ============  ==============  ============  ==============
+
+The DAC gives (25 + code) / 29 of iref, 0.862 to 3.034 times, with a
+29-unit reference diode and a 25-unit base leg. The first probe of the
+search, code 32, gives a span of 0.72 periods at fast_hot with 44 uA and
+1.14 periods at slow_cold with 36 uA (line_span), inside the 0.5 to 1.5
+periods that the detector resolves.
 
 6 Electrical characteristics
 ============================
@@ -463,21 +515,28 @@ The limit of the calibration time is 200 ns and that of the span 3.104 to
 Every row is judged at the corners of the following table, or at those that
 the row names.
 
-=========  =======  ======  ======  ===========
-Corner     Process  vdd     Temp    Passives
-=========  =======  ======  ======  ===========
-tt         tt       1.80 V  25 C    typical
-slow       ss       1.62 V  125 C   high R, C
-slow_cold  ss       1.62 V  -40 C   high R, C
-fast       ff       1.98 V  -40 C   low R, C
-=========  =======  ======  ======  ===========
+=========  =======  ======  ======  ===========  ==============================================
+Corner     Process  vdd     Temp    Passives     Reason
+=========  =======  ======  ======  ===========  ==============================================
+tt         tt       1.80 V  25 C    typical      Typical part
+slow       ss       1.62 V  125 C   high R, C    Slow devices at low supply, hot end
+slow_cold  ss       1.62 V  -40 C   high R, C    Slowest line at a fixed code: top of the DAC
+                                                 window, largest fine step
+fast       ff       1.98 V  -40 C   low R, C     Fast devices at high supply, cold end
+fast_hot   ff       1.98 V  125 C   low R, C     Fastest line at a fixed code: bottom of the
+                                                 DAC window, smallest fine step
+=========  =======  ======  ======  ===========  ==============================================
+
+At a fixed code and reference the span falls with temperature, so the line
+is fastest at fast_hot, not at fast. Code 0 with 44 uA gives 3.603 ns at
+fast and 3.331 ns at fast_hot (dac_range, schematic, section 5.3).
 
 6.2 Results
 -----------
 
 The following table gives every row of the specification and the project's
 own rows, with the limit, the result at each corner and the netlist that
-made it, from the CI run of 2026-12-21, commit 963b34e (``signoff run
+made it, from the CI run of 2026-12-21, commit 311188d (``signoff run
 signoff/alchron.toml``). A blank cell is a corner that the row does not
 judge. A mismatch row gives the worst of its samples at each corner. In the
 netlist column, schematic means the kit's models with estimated junction
@@ -487,66 +546,70 @@ schematic. Rows marked not run had no bench in that run.
 
 .. include:: datasheet_results.rst
 
-Every row is met at every corner that it judges, except row tap_step_high,
-which is missed at slow_cold by 2.2 ps in one of 10 samples, and the two
-stretch rows, fine_cover and supply_step, which are missed at every corner
-(section 10). The logic and flow rows come from benches that no corner bears
+Every row is met at every corner that it judges, except the two stretch
+rows, fine_cover and supply_step, which are missed at every corner (section
+10). The rows of the coarse step under mismatch, tap_step_low and
+tap_step_high, are met on the fixed draw of 10 samples, 1.7 and 2.7 ps inside
+their limits at slow_cold, but another draw misses tap_step_low by 0.17 ps,
+and the draw before the DAC change missed tap_step_high by 1.75 ps (section
+10). The logic and flow rows come from benches that no corner bears
 on: the logic and reset benches run the RTL in Icarus, the first with the
-model at the four parameter sets of section 7, and the flow times its own
+model at the five parameter sets of section 7, and the flow times its own
 slow and fast Liberty corners (section 8). The planted faults of the
 configuration (a mirror diode finger, a DAC leg of the wrong weight and a
 busy flag on the wrong edge of tail) each fail their row in the same run.
 
 The drawn fine section also passes its own configuration
 (``signoff/fine_line.toml``: DRC, LVS and fine_median on the extracted
-layout alone) in the same CI run, with a median step of 1.165, 2.985 and
-0.876 ps at tt, slow_cold and fast.
+layout alone) in the same CI run, with a median step of 1.165, 2.981,
+0.872 and 0.601 ps at tt, slow_cold, fast and fast_hot.
 
 Further figures of the same run, which no row judges, are given in the
 following table. The power row applies at tt only, and the power at fast
-exceeds 2 mW. The power is that of the analog core; the logic runs as RTL in
+and fast_hot exceeds 2 mW. The power is that of the analog core; the logic runs as RTL in
 the top bench, and its power from the flow is given beside it.
 
-===============================================  ======  ======  =========  ======  ====
-Figure                                           tt      slow    slow_cold  fast    Unit
-===============================================  ======  ======  =========  ======  ====
-Delay at coarse 0, fine 0 (steps)                2.943   4.262   4.359      2.152   ns
-Delay at coarse 31, fine 0 (steps)               6.051   7.383   7.473      5.246   ns
-Fine range on the path at coarse 31 (steps)      42.0    53.1    94.5       28.8    ps
-Average power at 100 MHz, analog core (top)      1.941   1.854   1.807      2.239   mW
-Logic power during calibration (flow)            0.502                              mW
-Largest fine unit step (fine)                    1.445   1.958   3.654      1.108   ps
-Fine range, codes 0 to 32 (fine)                 37.5    53.0    96.0       28.1    ps
-===============================================  ======  ======  =========  ======  ====
+===============================================  ======  ======  =========  ======  ========  ====
+Figure                                           tt      slow    slow_cold  fast    fast_hot  Unit
+===============================================  ======  ======  =========  ======  ========  ====
+Delay at coarse 0, fine 0 (steps)                2.946   4.262   4.359      2.156   2.310     ns
+Delay at coarse 31, fine 0 (steps)               6.046   7.376   7.468      5.276   5.436     ns
+Fine range on the path at coarse 31 (steps)      38.4    52.8    94.8       27.9    24.5      ps
+Average power at 100 MHz, analog core (top)      1.948   1.857   1.808      2.241   2.704     mW
+Logic power during calibration (flow)            0.502                                        mW
+Largest fine unit step (fine)                    1.445   1.947   3.677      1.133   0.764     ps
+Fine range, codes 0 to 32 (fine)                 37.5    53.0    96.0       28.1    19.4      ps
+===============================================  ======  ======  =========  ======  ========  ====
 
 6.3 Curves
 ----------
 
-The curves come from ``signoff sim`` runs of 2026-12-21 on the core of this
-datasheet, with the fine section on its extracted netlist and the rest on the
-schematic. The steps runs gave the figures of the following table, the same
-as those of the CI run above to the digits shown.
+The curves are drawn by ``char/plots.py`` from the run folders of the CI run
+of 2026-12-21, commit 311188d, with the fine section on its extracted netlist
+and the rest on the schematic. The steps runs gave the figures of the
+following table.
 
-=====================================  ======  ======  =========  ======  ====
-Figure (steps bench)                   tt      slow    slow_cold  fast    Unit
-=====================================  ======  ======  =========  ======  ====
-Trim code                              12      39      48         5
-Smallest coarse step                   96.8    99.4    98.5       97.4    ps
-Largest coarse step                    103.4   102.2   103.3      103.5   ps
-Delay at coarse 31, fine 0             6.052   7.383   7.473      5.247   ns
-Fine range on the path at coarse 31    42.0    53.1    94.5       28.8    ps
-Delay moved by a 50 mV supply step     229.8   385.6   559.4      140.6   ps
-=====================================  ======  ======  =========  ======  ====
+=====================================  ======  ======  =========  ======  ========  ====
+Figure (steps bench)                   tt      slow    slow_cold  fast    fast_hot  Unit
+=====================================  ======  ======  =========  ======  ========  ====
+Trim code                              15      40      48         8       4
+Smallest coarse step                   98.4    98.7    98.4       97.5    99.1      ps
+Largest coarse step                    102.1   101.3   102.1      103.4   102.9     ps
+Delay at coarse 31, fine 0             6.046   7.376   7.468      5.276   5.436     ns
+Fine range on the path at coarse 31    38.4    52.8    94.8       27.9    24.5      ps
+Delay moved by a 50 mV supply step     231.8   387.3   559.4      144.0   91.4      ps
+=====================================  ======  ======  =========  ======  ========  ====
 
-The delay against the coarse code at the four corners is shown in the
+The delay against the coarse code at the five corners is shown in the
 following figure.
 
 .. figure:: coarse_delay.png
 
    trig to trig_out delay (upper) and the step from code k - 1 to k (lower)
-   against coarse code k at fine code 0, tt, slow, slow_cold and fast, with
-   the 80 and 120 ps step limits dashed (steps bench, path run, CI run of
-   2026-12-21, commit 963b34e, schematic with fine_line extracted).
+   against coarse code k at fine code 0, tt, slow, slow_cold, fast and
+   fast_hot, with the 80 and 120 ps step limits dashed (steps bench, path
+   run, CI run of 2026-12-21, commit 311188d, schematic with fine_line
+   extracted).
 
 The delay against the fine code at tt is shown in the following figure. The
 fine bench drives the extracted fine section from the mux output driver and
@@ -556,7 +619,7 @@ settled operating point.
 .. figure:: fine_delay.png
 
    Delay change against fine code at tt (fine bench, CI run of 2026-12-21,
-   commit 963b34e, extracted fine_line with schematic driver and load). The
+   commit 311188d, extracted fine_line with schematic driver and load). The
    median step is 1.165 ps and the range 37.5 ps.
 
 7 Model results
@@ -587,10 +650,11 @@ planted fault does not run the whole model bench again.
 =============  ==========  =========  ==========  ============  ===========
 Corner         Model code  Trim code  Code error  Delay error   DNL (LSB)
 =============  ==========  =========  ==========  ============  ===========
-tt             12          12         0           1.68 ps       0.0011
-slow           40          39         1           0.41 ps       0.0012
-slow_cold      49          48         1           1.99 ps       0.0022
-fast           4           5          1           0.62 ps       0.0010
+tt             14          15         1           0.77 ps       0.0012
+slow           40          40         0           0.93 ps       0.0014
+slow_cold      48          48         0           3.85 ps       0.0027
+fast           8           8          0           1.61 ps       0.0011
+fast_hot       4           4          0           1.86 ps       0.0010
 =============  ==========  =========  ==========  ============  ===========
 
 The search keeps the largest code whose span lies above the detector
@@ -614,17 +678,18 @@ coarse_step_low, coarse_step_high and the tap_steps rows).
 =============  ====  ==========  ===========  ==========  ===========  ===========  ==========
 Corner         Code  d(0,0) ns   d(31,0) ns   Coarse ps   Fine ps      Fine DNL     Gap ps
 =============  ====  ==========  ===========  ==========  ===========  ===========  ==========
-tt             12    2.943       6.040        99.92       1.174        -0.08 +0.21  62.4
-slow           40    4.255       7.350        99.84       1.646        -0.04 +0.16  47.2
-slow_cold      49    4.357       7.453        99.90       2.982        -0.04 +0.23  4.5
-fast           4     2.156       5.296        101.28      0.882        -0.25 +0.26  73.1
+tt             14    2.944       6.074        100.97      1.174        -0.08 +0.21  63.4
+slow           40    4.255       7.353        99.93       1.646        -0.04 +0.16  47.3
+slow_cold      48    4.357       7.461        100.14      2.982        -0.04 +0.23  4.7
+fast           8     2.156       5.277        100.68      0.883        -0.25 +0.26  72.4
+fast_hot       4     2.305       5.431        100.86      0.635        -0.08 +0.22  80.6
 =============  ====  ==========  ===========  ==========  ===========  ===========  ==========
 
 7.2 Mismatch
 ------------
 
-The model calibrates 1,000 drawn parts at tt and at slow_cold with a fixed
-seed (``make model-mismatch``, ``doc/runs/model_mismatch.txt``). Each part
+The model calibrates 1,000 drawn parts at tt, slow_cold and fast_hot (the
+middle and the two ends of the code window) with a fixed seed (``make model-mismatch``, ``doc/runs/model_mismatch.txt``). Each part
 draws the delay of every chain cell (sigma 0.9 %), the error of each DAC leg
 (unit sigma 0.012 LSB), the detector aperture (sigma 1.48 ps), the branch
 offset (sigma 4.99 ps) and the mirror gain (sigma 1.12 %), taken from the
@@ -637,11 +702,14 @@ the limit is 3 % (96 ps).
 Corner         Parts  Final code   Span error mean  Span error       cal_fail
                                    and sigma (ps)   range (ps)
 =============  =====  ===========  ===============  ===============  ==========
-tt             1000   10 to 14     +12.3, 11.3      -15.5 to +38.8   0
-slow_cold      1000   45 to 52     -1.7, 6.2        -20.3 to +16.5   0
+tt             1000   13 to 16     +13.5, 12.4      -19.6 to +43.0   0
+slow_cold      1000   45 to 52     -1.1, 6.3        -18.8 to +18.6   0
+fast_hot       1000   3 to 6       +23.9, 15.8      -13.5 to +64.7   0
 =============  =====  ===========  ===============  ===============  ==========
 
-No part ends outside 3 % or at code 0 or 63.
+No part ends outside 3 % or at code 0 or 63. The mismatch sigmas were
+measured on the first DAC (32-unit diode and base); they are in LSB of the
+unit, which the new diode count does not change.
 
 8 Logic
 =======
@@ -687,7 +755,7 @@ R21). The last reference pulse can then enter the line cut short; it leaves
 the line before out_en rises and gives no output.
 
 The logic bench (``logic``) runs the model with the logic in Icarus at the
-four parameter sets of tests/cases: calibration order and time, pd_fast held
+five parameter sets of tests/cases: calibration order and time, pd_fast held
 at 0 and at 1 (cal_fail must rise), reset during the search, coarse code
 writes before, during and after a pulse, the fine decoder at codes 0, 1, 31,
 32 and above, and the clock gate. The reset bench (``reset``) checks every
@@ -706,7 +774,8 @@ at the left end.
 
 The block measures 7,850 um2 with 549 fF of extracted wiring. It is clean in
 DRC, matches its schematic in LVS and passes fine_median on its extracted
-netlist at tt, slow_cold and fast (CI run of 2026-12-21, commit 963b34e). The
+netlist at tt, slow_cold, fast and fast_hot (CI run of 2026-12-21, commit
+311188d). The
 layout is shown in the following figure.
 
 .. figure:: fine_line_layout.png
@@ -719,9 +788,9 @@ layout is shown in the following figure.
 
 The items of ``signoff/pending`` are listed in the following table. Each is
 printed by every sign-off run until it is met. The items are figures that
-are measured and not met, the two stretch rows, the drawn coarse line,
-whose locked row has no configuration yet, and four findings of the design
-review that are recorded and not yet mended.
+are measured and not met or met without margin, the two stretch rows, the
+drawn coarse line, whose locked row has no configuration yet, and four
+findings of the design review that are recorded and not yet mended.
 
 .. list-table::
    :header-rows: 1
@@ -730,9 +799,11 @@ review that are recorded and not yet mended.
    * - Item
      - State
    * - Coarse step under mismatch
-     - The largest step is 121.8 ps at slow_cold (sample 5, tap 25 to 26)
-       against 120 ps, and 112.0 ps at tt. Six sizings are recorded in the
-       design notes. The next route is a mux leaf of tri-state inverters.
+     - The rows are met on the fixed draw of CI (81.7 and 117.3 ps at
+       slow_cold), but a second draw gives a smallest step of 79.83 ps, and
+       the draw before the DAC change gave a largest step of 121.75 ps; the
+       rows moved with the draw, not the design. Six sizings are recorded in
+       the design notes. The next route is a mux leaf of tri-state inverters.
    * - Bias recovery at two crossings
      - 100 ns after a 0 to 32 fine code jump the delay error is 0.195 steps
        at tt with high passives and 0.151 steps at ss, 125 C with low
@@ -740,13 +811,13 @@ review that are recorded and not yet mended.
    * - Detector branch mismatch
      - The launch offset has a 3 sigma of 15.0 ps against the 10 ps budget
        (10 samples at tt). The span limit is met with the measured span step,
-       and the model's mismatch sweep keeps every part within 39 ps of
+       and the model's mismatch sweep keeps every part within 65 ps of
        3.2 ns (section 7.2).
    * - Fine cover (stretch)
-     - 32 fine units cover 0.28 (fast) to 0.91 (slow_cold) of the largest
-       coarse step, against 1.
+     - 32 fine units cover 0.24 (fast_hot) to 0.93 (slow_cold) of the
+       largest coarse step, against 1.
    * - Supply step (stretch)
-     - A 50 mV supply step moves the total delay by 141 (fast) to 559 ps
+     - A 50 mV supply step moves the total delay by 91 (fast_hot) to 559 ps
        (slow_cold), against 15 ps.
    * - Drawn coarse line
      - The coarse line is simulated as a schematic with estimated wire loads.
@@ -758,7 +829,11 @@ review that are recorded and not yet mended.
      - The bias settles about 186 ns after iref appears, and no reset rule
        covers it yet.
    * - Bias at the last decision (R24)
-     - At fast the search ends at code 5 where the settled core selects 4.
+     - At fast_hot the search ends at code 5 (3.174 ns) where line_span
+       crosses the period at code 4.70 and the model ends at 4; fast now ends
+       at its settled code 8. The bias lies within 0.021 LSB at the last
+       decision of a falling search (row bias_last_decision), so its cause
+       is not yet found.
    * - Model code reference (R25)
      - model_code compares the model's search with the trim code rather than
        with the code that the transistor detector selects.

@@ -156,7 +156,9 @@ running through the line, is 0.021 LSB off its settled value at fast_hot and
 Rows dac_spare_top and dac_spare_bottom take the span at code 63 with
 34.2 uA and at code 0 with 46.2 uA. Run once on a copy with the first DAC,
 dac_spare_bottom failed at fast_hot (3.024 ns) and dac_spare_top held at
-slow_cold (3.187 ns).
+slow_cold (3.187 ns). The window also holds at the six crossings of
+``char/characterise.toml``: dac_range there gives 2.05 to 3.08 ns at the top
+and 3.60 to 4.19 ns at the bottom, both with 5 % spare too.
 
 2 Mux, fine section and output
 ==============================
@@ -524,6 +526,22 @@ its largest step against 122.22 ps before and 121.85 ps at 5 ps. Switching
 c4 during one launch to read taps k and k + 16 moved the second delay by
 up to 1.1 ps, ``option bypass`` moved a delay by 0.8 ps, and trtol of 2 and
 3 moved delays by up to 1.6 and 7.7 ps; none was taken (tap_steps).
+
+6.9 Tap steps on a new draw
+---------------------------
+
+After the DAC change of note 1.8 the CI run read a largest step under
+mismatch of 117.26 ps at slow_cold (sample 1) where the first DAC read
+121.75 ps (sample 5), at the same code 48. The chain, the tap buffers and
+the mux did not change. The DAC holds fewer devices, so every later device
+of the deck draws other mismatch values from the same seed: sample 5 now
+reads 110.97 ps. Run again on a copy with the first DAC, slow_cold gives
+121.75 ps in sample 5 as before; the new DAC with seed 2 gives a largest
+step of 118.70 ps and a smallest of 79.83 ps, 0.17 ps under the 80 ps limit
+(tap_steps, 10 samples each). So rows tap_step_low and tap_step_high are met
+at the fixed seed of CI, but the step spread under mismatch at slow_cold
+leaves no margin at either end, and which row a draw misses is chance. No
+fix is built; the item stands in signoff/pending with the route of note 6.3.
 
 7 Real-number model
 ===================

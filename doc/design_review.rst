@@ -12,10 +12,13 @@ Alchron design review
 The plan was reviewed before design work, and a second review of the plan
 followed. The first review found R1 to R11, the second R12 to R15, and a
 review of the first landed circuit R16 to R19. The flow of the full logic
-brought R20 and R21. The following table gives each failing case, its
-severity, the fix, and the test or run that covers it with its result. Results are from schematic runs, except for the fine section,
-which is drawn and judged on its extracted netlist. "CI" means the
-``signoff run`` of ``.ci/run`` at the corners tt, slow, slow_cold and fast.
+brought R20 and R21, and a review of the CI-time landing T2, the fastest
+corner. The following table gives each failing case, its severity, the fix,
+and the test or run that covers it with its result. Results are from
+schematic runs, except for the fine section, which is drawn and judged on
+its extracted netlist. "CI" means the ``signoff run`` of ``.ci/run`` at the
+locked corners of its time: tt, slow, slow_cold and fast up to R21, and
+fast_hot as well from T2 on.
 
 .. list-table::
    :header-rows: 1
@@ -105,12 +108,12 @@ which is drawn and judged on its extracted netlist. "CI" means the
      - The coarse step rows are judged without mismatch, with nominal extremes of 96.0 and 111.9 ps at slow_cold. The mux showed 13 to 24 ps of tap-to-output skew over 10 mismatch samples at tt, and a step from tap k to k + 1 crosses two independent tap buffers and leaf gates, so a step can exceed 120 ps.
      - Serious
      - A skewed tap buffer at the kit input load, gates at 4 times kit, buffers at 5 times kit, a rebuffer after level 1, and levels 2 to 5 as two parallel cells (design notes 6.1 to 6.3).
-     - tap_steps (chain, tap buffers and mux at each corner's code, steps scaled to span / 32), 10 samples at tt and slow_cold (rows tap_step_low, tap_step_high): tap_step_low met, smallest step 88.3 ps at tt and 80.9 ps at slow_cold; tap_step_high met at tt (112.0 ps) and missed at slow_cold, 121.75 ps in sample 5 (tap 25 to 26) against 120 ps (CI of commit 963b34e, schematic, 10 ps step limit; 122.2 ps at the 20 ps limit before). The row stays unmet and listed after six recorded sizings (design notes 6.1 to 6.3). The nominal steps of steps (rows coarse_step_low and coarse_step_high) are 96.8 to 103.5 ps over the four corners (same run).
+     - tap_steps (chain, tap buffers and mux at each corner's code, steps scaled to span / 32), 10 samples at tt and slow_cold (rows tap_step_low, tap_step_high): tap_step_low met, smallest step 88.3 ps at tt and 80.9 ps at slow_cold; tap_step_high met at tt (112.0 ps) and missed at slow_cold, 121.75 ps in sample 5 (tap 25 to 26) against 120 ps (CI of commit 963b34e, schematic, 10 ps step limit; 122.2 ps at the 20 ps limit before). The row stays unmet and listed after six recorded sizings (design notes 6.1 to 6.3). The nominal steps of steps (rows coarse_step_low and coarse_step_high) are 96.8 to 103.5 ps over the four corners (same run). After the DAC change of T2 the CI run of commit 311188d reads 81.7 and 117.3 ps at slow_cold and 88.6 and 109.3 ps at tt (code 15), both rows met, on a new draw of the samples: the DAC holds fewer devices, and a copy with the first DAC still reads 121.75 ps, while seed 2 on the new DAC gives a smallest step of 79.83 ps (design notes 6.9). The missing margin stands in signoff/pending.
    * - R17
      - Calibration ended at code 60 of 63 at slow_cold. A reference 3 % low, 2 % of diode mismatch or a droop of tens of millivolts leaves the search at 63 with cal_fail high.
      - Serious
      - DAC units of w = 1 um, l = 8 um (bias sigma from about 3 % to 1 %), and a mirror copy of 3.35 times the master, which leaves about 5 % of current spare at both ends with a reference of 36 to 44 uA (design notes 6.4).
-     - dac_range at every corner and with 10 samples at tt (rows dac_range_top, dac_range_bottom and their mismatch rows): span at code 63 with 36 uA 2.07 ns (fast) to 3.14 ns (slow_cold), and at code 0 with 44 uA 3.30 ns (fast) to 4.62 ns (slow_cold), met at every corner; 10 samples at tt 2.420 to 2.444 ns and 3.559 to 3.630 ns (sigma 7.9 and 22.3 ps), met (CI, schematic). About 5.7 % of current is spare at slow_cold and 5.2 % at fast, 5.8 and 4.3 sigma of the bias current measured at tt (the sigma was simulated at tt only). Final codes of top 12, 40, 49 and 5 at tt, slow, slow_cold and fast (CI, schematic). mirror_settle stays within 12.8 ns at every crossing (10.1 ns or less, make crossings).
+     - dac_range at every corner and with 10 samples at tt (rows dac_range_top, dac_range_bottom and their mismatch rows): span at code 63 with 36 uA 2.07 ns (fast) to 3.14 ns (slow_cold), and at code 0 with 44 uA 3.30 ns (fast) to 4.62 ns (slow_cold), met at every corner; 10 samples at tt 2.420 to 2.444 ns and 3.559 to 3.630 ns (sigma 7.9 and 22.3 ps), met (CI, schematic). About 5.7 % of current is spare at slow_cold and 5.2 % at fast, 5.8 and 4.3 sigma of the bias current measured at tt (the sigma was simulated at tt only). Final codes of top 12, 40, 49 and 5 at tt, slow, slow_cold and fast (CI, schematic). mirror_settle stays within 12.8 ns at every crossing (10.1 ns or less, make crossings). The window was sized again for the fastest corner (T2).
    * - R18
      - out_en rose with cal_done whatever the gate input held, so a trigger in flight when out_en rose gave a trig_out rise at cal_done, and a reset in operation could cut a pulse to a runt.
      - Moderate
@@ -131,6 +134,12 @@ which is drawn and judged on its extracted netlist. "CI" means the
      - Moderate
      - None built. The cut pulse leaves the line about 4.5 cycles before out_en rises, so it gives no output; the flow times the sel_ref path over two cycles. mirror_settle needs 9.1 ns at slow and 10.1 ns at the worst crossing, within the 10.2 ns. A latch in the input select, open while the reference is low, is the route (design notes 8.4).
      - flow timing at slow and fast. mirror_settle at slow (make char-mirror) and at the crossings (make crossings). The whole-circuit bench runs the RTL behind 10 ps bridges and does not simulate these gate delays.
+
+   * - T2
+     - The locked fast corner was cold (ff, 1.98 V, -40 C), but at a fixed code the line is fastest at ff, 1.98 V, 125 C. There, code 0 with 44 uA gave 3.094 ns with the first DAC, so a part with a high reference calibrates to code 0 with cal_fail high and a span about 3.6 % short, and the median fine step falls to 0.60 ps.
+     - Serious
+     - Corner fast_hot (ff, 1.98 V, 125 C, low passives) in the locked limits, at which every bench with rows runs. The DAC has a 29-unit reference diode and a 25-unit base leg, so codes 0 to 63 give 0.862 to 3.034 times iref, a ratio of 3.52 against the 3.31 that 5 % of current spare at both ends needs (design notes 1.8). Rows dac_spare_top and dac_spare_bottom judge the spare, and row bias_last_decision the bias at the last decision of a search that falls to the lowest current.
+     - CI of commit 311188d at five corners (schematic, fine_line extracted): span at code 63 with 36 uA 2.051 ns (fast) to 3.122 ns (slow_cold), and at code 0 with 44 uA 3.331 ns (fast_hot) to 5.024 ns (slow_cold), met; with 5 % less and more current 3.167 ns at slow_cold and 3.253 ns at fast_hot, met; 10 samples at tt 2.367 to 2.427 ns and 3.693 to 3.945 ns, met. The span law through each end's two runs gives 8.4 % of current spare at slow_cold and 8.7 % at fast_hot. The first DAC fails dac_spare_bottom at fast_hot (3.024 ns, signoff sim on a copy). top at fast_hot: code 5, span 3.174 ns, cal_fail low, 160.6 ns; steps: trim code 4, steps 99.1 to 102.9 ps; model code 4 against trim code 4, delay error 1.86 ps; fine median 0.601 ps and smallest step 0.587 ps (extracted, also in signoff/fine_line.toml); bias_last_decision 0.021 LSB at fast_hot and 0.009 LSB at fast. Power at tt 1.948 mW, code 15. Outside CI (signoff sim): top at fast_hot with 44 uA ends at code 2 with 3.194 ns and cal_fail low, and at slow_cold with 36 uA at code 56 with 3.200 ns; the first probe, code 32, gives 0.72 periods at fast_hot with 44 uA and 1.14 at slow_cold with 36 uA (line_span); make window gives the code of every corner at 36, 40 and 44 uA (design notes 1.8); the model calibrates 1,000 parts at fast_hot to codes 3 to 6 with no cal_fail and a span error of -13.5 to +64.7 ps (make model-mismatch). Run times in section 2, span budget in section 3.
 
 2 Run times
 ===========
@@ -256,41 +265,105 @@ within the bench's step-to-step simulator scatter, and the median at tt by
 0.0001 ps. fine_sigma reads 0.0550 against 0.0535 ps; single samples carry
 about 0.04 ps of simulator error in either form of the bench (notes 5.6).
 
+The fifth corner, fast_hot, adds one run of every bench with rows (T2). The
+following table gives the wall time of each run at fast_hot beside the
+same run at tt, from the clean-clone CI run of commit 311188d, which
+started one simulation job a core on eight cores, each a single thread.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Bench
+     - fast_hot
+     - tt
+     - Note
+   * - top
+     - 499 s
+     - 532 s
+     -
+   * - steps
+     - 677 s
+     - 647 s
+     - The longest run of CI is steps at fast, 774 s.
+   * - model
+     - 126 s
+     - 146 s
+     -
+   * - fine, signoff/alchron.toml
+     - 134 s
+     - 122 s
+     -
+   * - fine, signoff/fine_line.toml
+     - 120 s
+     - 132 s
+     - fine_median now runs at four corners there.
+   * - dac_range
+     - 24 s
+     - 25 s
+     - Four runs a corner, with the two spare runs.
+   * - mirror_search
+     - 50 s
+     -
+     - New; runs at fast (74 s) and fast_hot only.
+   * - model_dac
+     - 2 s
+     - 2 s
+     -
+
+The whole run took 24 minutes and 169.8 core-minutes on eight cores (21
+minutes for signoff/alchron.toml with its faults in 73 s, 2 minutes for
+signoff/fine_line.toml), against 18 to 25 minutes and 121 to 176
+core-minutes for four corners. The runs at fast_hot come to about 28
+core-minutes. A run on two cores was not made; at 170 core-minutes it needs
+about 85 minutes of wall time, within the 120 minutes that CI allows.
+
 3 Span error budget
 ===================
 
 The search leaves a one-sided error of up to one span step, which the DAC DNL
 widens, and the detector offset and the branch mismatch shift the span
 directly. The following table composes the worst case from measured figures at
-each corner's final code (schematic). The span step comes from line_span, as
-half the span change from code 11 to 13, 38 to 40, 47 to 49 and 4 to 6. The
+each corner's final code in CI (schematic), and at the lowest code of the
+window, code 2 at fast_hot with 44 uA. The span step comes from the line_span
+runs of ``make window`` that bracket each crossing: half the span change
+from code 14 to 16, 39 to 41, 47 to 49 and 8 to 10, and the change from 4 to
+5 and from 2 to 3. The
 DNL (mean 0.076 LSB, sigma 0.051 LSB), the detector offset (sigma 2.43 ps,
 mean -1.79 ps) and the branch mismatch (launch offset sigma 4.99 ps, mean
--3.14 ps) come from 10 samples at tt (``make mismatch``) and are applied
-unchanged at the other corners. The worst case is (1 + DNL mean + 3 sigma)
-steps, plus the magnitude of the summed means, plus the detector and branch 3
-sigma added in quadrature (16.7 ps).
+-3.14 ps) come from 10 samples at tt (``make mismatch``, first DAC) and are
+applied unchanged at the other corners. The worst case is (1 + DNL mean + 3
+sigma) steps, plus the magnitude of the summed means, plus the detector and
+branch 3 sigma added in quadrature (16.7 ps).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 30 11 11 12 11 12 13
 
    * - Term, ps
-     - tt (12)
+     - tt (15)
      - slow (40)
-     - slow_cold (49)
-     - fast (5)
+     - slow_cold (48)
+     - fast (8)
+     - fast_hot (5)
+     - fast_hot, 44 uA (2)
    * - Span step at the final code (line_span)
-     - 34.3
-     - 9.2
-     - 12.6
-     - 49.3
+     - 37.6
+     - 9.9
+     - 13.6
+     - 53.1
+     - 53.9
+     - 57.0
    * - Search quantisation with DNL, 1.229 steps
-     - 42.2
-     - 11.3
-     - 15.5
-     - 60.6
+     - 46.2
+     - 12.2
+     - 16.7
+     - 65.3
+     - 66.2
+     - 70.1
    * - Summed means of detector and branch
+     - 4.9
+     - 4.9
      - 4.9
      - 4.9
      - 4.9
@@ -300,16 +373,27 @@ sigma added in quadrature (16.7 ps).
      - 16.7
      - 16.7
      - 16.7
+     - 16.7
+     - 16.7
    * - Worst case, against 96 ps
-     - 63.8
-     - 32.9
-     - 37.1
-     - 82.2
-   * - Span error of top in CI
-     - -5.7
-     - -4.9
-     - -5.7
-     - -7.7
+     - 67.8
+     - 33.8
+     - 38.3
+     - 86.9
+     - 87.8
+     - 91.7
+   * - Span error of top
+     - -9.3
+     - -1.8
+     - +0.5
+     - +20.1
+     - -25.7
+     - -5.6
+
+The spans of top come from the CI run of commit 311188d, and at fast_hot
+with 44 uA from a signoff sim run of top with that reference. The larger LSB
+of the DAC of T2 raises the step at the lowest code by about 10 %; the worst
+case there stays 4.3 ps inside the 96 ps of the span row.
 
 The plan's formula for one step, span / (32 + code), gives 72.7 ps at tt and
 86.5 ps at fast and a worst case above 96 ps there. It assumes a fully starved

@@ -18,8 +18,8 @@ from measure import waves
 
 TABLE = "cell_current.txt"
 TARGET = 100e-12          # one coarse step, 3.2 ns over 32 cells
-LSB = 1.25e-6             # iref / 32
-BASE = 32                 # base leg, LSB
+LSB = 40e-6 / 29          # iref / 29, 40 uA reference
+BASE = 25                 # base leg, LSB
 
 
 def cell_delay(table, before, after, level):

@@ -42,7 +42,7 @@ CURRENTS = [40e-6, 60e-6, 80e-6, 100e-6, 118.75e-6]
 def test_calibrated_current_and_share(currents):
     figures = coarse_cell.measure(cell_table(currents))
     assert figures["calibrated_current_ua"] == pytest.approx(85, rel=0.01)
-    assert figures["calibrated_code"] == pytest.approx(36, abs=1)
+    assert figures["calibrated_code"] == pytest.approx(85 * 29 / 40 - 25, abs=0.5)
     assert figures["unstarved_delay_ps"] == pytest.approx(62, abs=0.1)
     assert figures["unstarved_share_pct"] == pytest.approx(62, abs=0.1)
     assert figures["intercept_ps"] == pytest.approx(60, abs=0.5)

@@ -74,57 +74,78 @@ table.
 ## 3 Results
 
 The following table gives the specification's rows and the project's own rows
-with the figures of the clean-clone CI run of 2026-12-21, commit 963b34e
-(`signoff run signoff/alchron.toml` at tt, slow, slow_cold and fast). The
-fine section is drawn, and the benches that simulate it use its extracted
-netlist (C only) with the rest of the circuit on the schematic (the kit's
-models with estimated junction areas and wire loads). A range gives the least
-and greatest of the four corners, and the worst corner is named. The drawn
-fine section passes its own configuration, `signoff/fine_line.toml` (DRC, LVS
-and fine_median at tt, slow_cold and fast), with SIGNOFF PASS. The datasheet
-gives every figure at every corner.
+with the figures of the clean-clone CI run of 2026-12-21, commit 311188d
+(`signoff run signoff/alchron.toml` at tt, slow, slow_cold, fast and
+fast_hot). The fine section is drawn, and the benches that simulate it use
+its extracted netlist (C only) with the rest of the circuit on the schematic
+(the kit's models with estimated junction areas and wire loads). A range
+gives the least and greatest of the corners that the row judges, the worst
+corner is named, and the fast_hot column gives the figure at the fastest
+corner. The drawn fine section passes its own configuration,
+`signoff/fine_line.toml` (DRC, LVS and fine_median at tt, slow_cold, fast
+and fast_hot), with SIGNOFF PASS. The datasheet gives every figure at every
+corner.
 
-| Row | Limit | Result | Netlist | Worst corner | Status |
-|---|---|---|---|---|---|
-| Calibrated span, tt (function_typical) | 3.104 to 3.296 ns | 3.194 ns, code 12 | schematic, fine_line extracted | tt | met |
-| Calibrated span, every corner (span) | 3.104 to 3.296 ns | 3.192 to 3.195 ns | schematic, fine_line extracted | fast | met |
-| Calibration time (cal_time) | at most 200 ns | 160.6 ns | schematic, fine_line extracted | all alike | met |
-| Smallest coarse step (coarse_step_low) | at least 80 ps | 96.8 ps | schematic, fine_line extracted | tt | met |
-| Largest coarse step (coarse_step_high) | at most 120 ps | 103.5 ps | schematic, fine_line extracted | fast | met |
-| Power at 100 MHz, tt (power) | at most 2 mW | 1.94 mW (analog core; the logic draws 0.50 mW during calibration, flow at tt) | schematic, fine_line extracted | tt | met |
-| Median fine step (fine_median) | 0.5 to 4 ps | 0.87 to 2.98 ps | fine_line extracted | fast | met |
-| Smallest fine step (fine_monotonic) | at least 0.01 ps | 0.82 ps | fine_line extracted | fast | met |
-| Fine step sigma, 30 samples (fine_sigma) | at most 0.5 ps | 0.055 ps | fine_line extracted | tt | met |
-| Model against transistors, DAC code (model_code) | at most 1 | 0 to 1 | model against schematic, fine_line extracted | slow | met |
-| Model against transistors, delay at the top code (model_delay) | at most 10 ps | 0.41 to 1.99 ps | model against schematic, fine_line extracted | slow_cold | met |
-| Self-checking logic bench around the model (logic_bench) | 0 failures | 0 of 51 cases at each of four model corners | RTL with the model | | met |
-| Reset test in Icarus (logic_reset) | 0 unknown outputs | 0 | RTL | | met |
-| Flow routing and antenna violations (flow_violations) | 0 | 0 | routed layout | | met |
-| Worst setup slack, slow and fast, 5 % derate (flow_setup) | at least 0 ns | 0.138 ns | routed layout, Liberty | slow | met |
-| Worst hold slack, slow and fast, 5 % derate (flow_hold) | at least 0 ns | 0.156 ns | routed layout, Liberty | fast | met |
-| Fine range over largest coarse step (fine_cover, stretch) | at least 1 | 0.28 to 0.91 | schematic, fine_line extracted | fast | unmet, pending |
-| Delay moved by a 50 mV supply step (supply_step, stretch) | at most 15 ps | 141 to 559 ps | schematic, fine_line extracted | slow_cold | unmet, pending |
-| trig_out rises before the first trigger after calibration (early_output) | 0 | 0 | schematic, fine_line extracted | all alike | met |
-| Triggers without exactly one output (every_trigger) | 0 | 0 | schematic, fine_line extracted | all alike | met |
-| Calibration at code 0 or 63 (cal_flag) | 0 | 0, codes 5 to 49 | schematic, fine_line extracted | all alike | met |
-| Fine code 32 on the path at tap 31 (fine_on_path) | at least 0.32 ps | 28.8 to 94.5 ps | schematic, fine_line extracted | fast | met |
-| Extra outputs after a 0 to 31 code change (code_change) | 0 | 0 | schematic, fine_line extracted | all alike | met |
-| Smallest step under mismatch, tt and slow_cold (tap_step_low) | at least 80 ps | 80.9 ps (tt 88.3 ps) | schematic, 10 samples | slow_cold | met |
-| Largest step under mismatch, tt and slow_cold (tap_step_high) | at most 120 ps | 121.8 ps (tt 112.0 ps) | schematic, 10 samples | slow_cold | unmet, pending |
-| Span at code 63 with 36 uA (dac_range_top) | below 3.2 ns | 2.07 to 3.14 ns | schematic | slow_cold | met |
-| Span at code 0 with 44 uA (dac_range_bottom) | above 3.2 ns | 3.30 to 4.62 ns | schematic | fast | met |
-| The same, 10 samples at tt (two mismatch rows) | below and above 3.2 ns | 2.420 to 2.444 and 3.559 to 3.630 ns | schematic | tt | met |
-| DAC DNL over every code (model_dac_dnl) | at most 0.25 LSB | 0.0010 to 0.0022 LSB | schematic (bench model_dac, the model's DAC block) | slow_cold | met |
+| Row | Limit | Result | fast_hot | Netlist | Worst corner | Status |
+|---|---|---|---|---|---|---|
+| Calibrated span, tt (function_typical) | 3.104 to 3.296 ns | 3.191 ns, code 15 | | schematic, fine_line extracted | tt | met |
+| Calibrated span, every corner (span) | 3.104 to 3.296 ns | 3.174 to 3.220 ns | 3.174 ns, code 5 | schematic, fine_line extracted | fast_hot | met |
+| Calibration time (cal_time) | at most 200 ns | 160.6 ns | 160.6 ns | schematic, fine_line extracted | all alike | met |
+| Smallest coarse step (coarse_step_low) | at least 80 ps | 97.5 ps | 99.1 ps | schematic, fine_line extracted | fast | met |
+| Largest coarse step (coarse_step_high) | at most 120 ps | 103.4 ps | 102.9 ps | schematic, fine_line extracted | fast | met |
+| Power at 100 MHz, tt (power) | at most 2 mW | 1.95 mW (analog core; the logic draws 0.50 mW during calibration, flow at tt) | 2.70 mW, not judged | schematic, fine_line extracted | tt | met |
+| Median fine step (fine_median) | 0.5 to 4 ps | 0.60 to 2.98 ps | 0.60 ps | fine_line extracted | fast_hot | met |
+| Smallest fine step (fine_monotonic) | at least 0.01 ps | 0.59 ps | 0.59 ps | fine_line extracted | fast_hot | met |
+| Fine step sigma, 30 samples (fine_sigma) | at most 0.5 ps | 0.055 ps | | fine_line extracted | tt | met |
+| Model against transistors, DAC code (model_code) | at most 1 | 0 to 1 | 0 | model against schematic, fine_line extracted | tt | met |
+| Model against transistors, delay at the top code (model_delay) | at most 10 ps | 0.77 to 3.85 ps | 1.86 ps | model against schematic, fine_line extracted | slow_cold | met |
+| Self-checking logic bench around the model (logic_bench) | 0 failures | 0 of 51 cases at each of five model corners | 0 | RTL with the model | | met |
+| Reset test in Icarus (logic_reset) | 0 unknown outputs | 0 | | RTL | | met |
+| Flow routing and antenna violations (flow_violations) | 0 | 0 | | routed layout | | met |
+| Worst setup slack, slow and fast, 5 % derate (flow_setup) | at least 0 ns | 0.138 ns | | routed layout, Liberty | slow | met |
+| Worst hold slack, slow and fast, 5 % derate (flow_hold) | at least 0 ns | 0.156 ns | | routed layout, Liberty | fast | met |
+| Fine range over largest coarse step (fine_cover, stretch) | at least 1 | 0.24 to 0.93 | 0.24 | schematic, fine_line extracted | fast_hot | unmet, pending |
+| Delay moved by a 50 mV supply step (supply_step, stretch) | at most 15 ps | 91 to 559 ps | 91 ps | schematic, fine_line extracted | slow_cold | unmet, pending |
+| trig_out rises before the first trigger after calibration (early_output) | 0 | 0 | 0 | schematic, fine_line extracted | all alike | met |
+| Triggers without exactly one output (every_trigger) | 0 | 0 | 0 | schematic, fine_line extracted | all alike | met |
+| Calibration at code 0 or 63 (cal_flag) | 0 | 0, codes 5 to 48 | 0 | schematic, fine_line extracted | all alike | met |
+| Fine code 32 on the path at tap 31 (fine_on_path) | at least 0.32 ps | 24.5 to 94.8 ps | 24.5 ps | schematic, fine_line extracted | fast_hot | met |
+| Extra outputs after a 0 to 31 code change (code_change) | 0 | 0 | 0 | schematic, fine_line extracted | all alike | met |
+| Bias at the last decision, 44 uA, fast and fast_hot (bias_last_decision) | at most 0.25 LSB | 0.009 to 0.021 LSB | 0.021 LSB | schematic | fast_hot | met |
+| Smallest step under mismatch, tt and slow_cold (tap_step_low) | at least 80 ps | 81.7 ps (tt 88.6 ps) | | schematic, 10 samples | slow_cold | met, no margin (pending) |
+| Largest step under mismatch, tt and slow_cold (tap_step_high) | at most 120 ps | 117.3 ps (tt 109.3 ps) | | schematic, 10 samples | slow_cold | met, no margin (pending) |
+| Span at code 63 with 36 uA (dac_range_top) | below 3.2 ns | 2.05 to 3.12 ns | 2.11 ns | schematic | slow_cold | met |
+| Span at code 0 with 44 uA (dac_range_bottom) | above 3.2 ns | 3.33 to 5.02 ns | 3.33 ns | schematic | fast_hot | met |
+| Span at code 63 with 34.2 uA, 5 % spare (dac_spare_top) | below 3.2 ns | 2.10 to 3.17 ns | 2.15 ns | schematic | slow_cold | met |
+| Span at code 0 with 46.2 uA, 5 % spare (dac_spare_bottom) | above 3.2 ns | 3.25 to 4.89 ns | 3.25 ns | schematic | fast_hot | met |
+| The same as dac_range, 10 samples at tt (two mismatch rows) | below and above 3.2 ns | 2.367 to 2.427 and 3.693 to 3.945 ns | | schematic | tt | met |
+| DAC DNL over every code (model_dac_dnl) | at most 0.25 LSB | 0.0010 to 0.0027 LSB | 0.0010 LSB | schematic (bench model_dac, the model's DAC block) | slow_cold | met |
 
-The final DAC codes of top are 12, 40, 49 and 5 at tt, slow, slow_cold and
-fast, and those of the model 12, 40, 49 and 4. The logic, reset and flow
-rows come from benches that no corner bears on. Three planted faults, a
-mirror diode finger (dac_range_bottom), a DAC leg of the wrong weight
-(model_dac_dnl) and the line-busy flag cleared on the wrong edge of tail
-(logic_bench), fail their rows in the same run, and the layout fault of
+The final DAC codes of top are 15, 40, 48, 8 and 5 at tt, slow, slow_cold,
+fast and fast_hot, and those of the model 14, 40, 48, 8 and 4. The logic,
+reset and flow rows come from benches that no corner bears on. Three planted
+faults, a mirror diode finger (dac_range_bottom), a DAC leg of the wrong
+weight (model_dac_dnl) and the line-busy flag cleared on the wrong edge of
+tail (logic_bench), fail their rows in the same run, and the layout fault of
 the fine section (the vfbb strap cut short before the last unit) fails LVS in
-`signoff/fine_line.toml`. The whole check took 25 minutes and 176
-core-minutes on this machine of eight cores.
+`signoff/fine_line.toml`. The whole check took 24 minutes and 169.8
+core-minutes on this machine of eight cores. The two tap-step rows are met
+on the fixed draw of CI, but another draw of the same design misses
+tap_step_low by 0.17 ps (signoff/pending, design notes 6.9).
+
+The DAC sets the starve current to (25 + code) / 29 of iref. The code at
+which the span crosses 3.2 ns at each corner and reference, and the current
+spare at the two ends of the window, are given in the following table
+(`make window`, schematic). The search keeps the largest whole code at or
+above the crossing, within one code.
+
+| Corner | 36 uA | 40 uA | 44 uA | Spare at code 63, 36 uA | Spare at code 0, 44 uA |
+|---|---|---|---|---|---|
+| tt | 19.21 | 14.92 | 11.39 | 50 % | 51 % |
+| slow | 46.79 | 39.80 | 34.06 | 19 % | 148 % |
+| slow_cold | 55.89 | 47.99 | 41.50 | 8.4 % | 184 % |
+| fast | 12.23 | 8.63 | 5.67 | 56 % | 24 % |
+| fast_hot | 7.86 | 4.70 | 2.09 | 62 % | 8.7 % |
 
 ## 4 Quick start
 
@@ -144,8 +165,11 @@ transistors and the whole logic under ngspice's d_cosim with Icarus) for
 ## 5 Sign-off
 
 The project needs the `signoff` command, which judges every row of the
-specification at the corners tt, slow, slow_cold and fast. Only a last line
-of SIGNOFF PASS is signed off. `make signoff` runs it on the whole circuit,
+specification at the five corners of the locked limits: tt, slow and
+slow_cold (ss at 1.62 V, 125 and -40 C), fast and fast_hot (ff at 1.98 V,
+-40 and 125 C). At a fixed code the line is slowest at slow_cold and
+fastest at fast_hot, so those two set the ends of the DAC window. Only a
+last line of SIGNOFF PASS is signed off. `make signoff` runs it on the whole circuit,
 and `.ci/run` runs the whole check on a clean clone: both configurations,
 `signoff/alchron.toml` (kind models, every row) and `signoff/fine_line.toml`
 (kind analog, the drawn fine section), one after the other, each with
@@ -182,22 +206,23 @@ them); each appends what it printed to `build/char/BENCH.txt`.
 
 | Target | Bench | Corners |
 |---|---|---|
-| `char-line` | Span of the coarse line at one DAC code | tt, slow, slow_cold, fast |
+| `char-line` | Span of the coarse line at one DAC code | tt, slow, slow_cold, fast, fast_hot |
 | `char-cell` | One cell's delay against starve current | tt |
 | `char-mirror` | Bias settling after 16-LSB DAC steps | tt, slow, slow_cold |
-| `char-dnl` | DAC current and DNL at every code | tt, slow_cold, fast |
-| `char-pd` | Detector aperture and resolution, 1 ps sweep | tt, slow, slow_cold, fast |
-| `char-front` | Reference buffer skew and launch branch offset | tt, slow_cold, fast |
-| `char-mux` | Tap-to-output skew of the 32:1 mux | tt, slow, slow_cold, fast |
+| `char-dnl` | DAC current and DNL at every code | tt, slow_cold, fast, fast_hot |
+| `char-pd` | Detector aperture and resolution, 1 ps sweep | tt, slow, slow_cold, fast, fast_hot |
+| `char-front` | Reference buffer skew and launch branch offset | tt, slow_cold, fast, fast_hot |
+| `char-mux` | Tap-to-output skew of the 32:1 mux | tt, slow, slow_cold, fast, fast_hot |
 | `char-fbb` | Fine delay after a fine code jump | slow |
 
-Two more targets run the block benches at the crossings and under mismatch.
-Each records every run, failures too, in `build/char/` and writes a generated
-summary in `doc/runs/`; the target exits non-zero if a run failed or missed
-its limit.
+Three more targets run the block benches at the crossings, under mismatch
+and over the DAC window. Each records every run, failures too, in `build/`
+and writes a generated summary in `doc/runs/`; the target exits non-zero if a
+run failed or missed its limit.
 
 | Target | Benches | Corners |
 |---|---|---|
+| `window` | line_span at the codes that bracket 3.2 ns with 36, 40 and 44 uA, and dac_range: the code each corner needs and the current spare at both ends of the DAC range | the five sign-off corners |
 | `crossings` | Every block bench, and fine_mc without mismatch | ss at -40 C and 1.98 V, ff at 125 C and 1.62 V, ff with high passives, ss with low passives, tt with low and with high passives (`char/characterise.toml`) |
 | `mismatch` | pd_offset, front_skew, mirror_gain, dac_dnl, 10 samples each | tt |
 
@@ -206,8 +231,8 @@ targets record every run, failures too, and write generated files.
 
 | Target | Content | Output |
 |---|---|---|
-| `model-params` | The model bench at tt, slow, slow_cold and fast | `tests/cases/model_CORNER.params`, read by the logic bench |
+| `model-params` | The model bench at the five sign-off corners | `tests/cases/model_CORNER.params`, read by the logic bench |
 | `model-codes` | Every coarse and fine code (32 x 33) at each corner, INL and DNL of the total delay | `doc/runs/model_codes.txt` |
-| `model-mismatch` | Calibration of 1,000 parts at tt and slow_cold | `doc/runs/model_mismatch.txt` |
-| `plots` | Delay against coarse code (steps, four corners), against fine code (fine, tt) and the calibration sequence (top, tt) | `doc/*.png` |
+| `model-mismatch` | Calibration of 1,000 parts at tt, slow_cold and fast_hot | `doc/runs/model_mismatch.txt` |
+| `plots` | Delay against coarse code (steps, five corners), against fine code (fine, tt) and the calibration sequence (top, tt) | `doc/*.png` |
 | `datasheet-table` | The datasheet's results table from a sign-off run's `values.csv` | `doc/datasheet_results.rst` |
