@@ -315,7 +315,8 @@ The whole run took 24 minutes and 169.8 core-minutes on eight cores (21
 minutes for signoff/alchron.toml with its faults in 73 s, 2 minutes for
 signoff/fine_line.toml), against 18 to 25 minutes and 121 to 176
 core-minutes for four corners. The runs at fast_hot come to about 28
-core-minutes. A run on two cores was not made; at 170 core-minutes it needs
+core-minutes. A second clean-clone run, of commit 21ec5be, gave the same
+values.csv in 21 minutes and 150.1 core-minutes. A run on two cores was not made; at 170 core-minutes it needs
 about 85 minutes of wall time, within the 120 minutes that CI allows.
 
 3 Span error budget

@@ -129,7 +129,9 @@ weight (model_dac_dnl) and the line-busy flag cleared on the wrong edge of
 tail (logic_bench), fail their rows in the same run, and the layout fault of
 the fine section (the vfbb strap cut short before the last unit) fails LVS in
 `signoff/fine_line.toml`. The whole check took 24 minutes and 169.8
-core-minutes on this machine of eight cores. The two tap-step rows are met
+core-minutes on this machine of eight cores. A second clean-clone run, of
+commit 21ec5be, gave the same values.csv in 21 minutes and 150.1
+core-minutes, and both configurations ended with SIGNOFF PASS. The two tap-step rows are met
 on the fixed draw of CI, but another draw of the same design misses
 tap_step_low by 0.17 ps (signoff/pending, design notes 6.9).
 
