@@ -42,8 +42,10 @@ vbench     vbench  0  {vdd}
 * Bias
 * ---------------------------------------------------------------------------
 
-* Reference current from the supply, with a 1 MOhm source resistance
-iiref      vdd     iref  {iref_dc}
+* Reference current from the supply, with a 1 MOhm source resistance; the
+* meter gives each run's reference to the measurement
+vmeter     vdd     iref_feed  0
+iiref      iref_feed iref  {iref_dc}
 riref      vdd     iref  1meg
 
 * Sources drive bench inverters, so they are written inverted.
@@ -92,39 +94,8 @@ xline line_in
 * Loads
 * ---------------------------------------------------------------------------
 
-* Mux leaf on tap0 to tap31: gate diffusion of one leaf and 3 fF of wire
-cmux0   tap0   0  5f
-cmux1   tap1   0  5f
-cmux2   tap2   0  5f
-cmux3   tap3   0  5f
-cmux4   tap4   0  5f
-cmux5   tap5   0  5f
-cmux6   tap6   0  5f
-cmux7   tap7   0  5f
-cmux8   tap8   0  5f
-cmux9   tap9   0  5f
-cmux10  tap10  0  5f
-cmux11  tap11  0  5f
-cmux12  tap12  0  5f
-cmux13  tap13  0  5f
-cmux14  tap14  0  5f
-cmux15  tap15  0  5f
-cmux16  tap16  0  5f
-cmux17  tap17  0  5f
-cmux18  tap18  0  5f
-cmux19  tap19  0  5f
-cmux20  tap20  0  5f
-cmux21  tap21  0  5f
-cmux22  tap22  0  5f
-cmux23  tap23  0  5f
-cmux24  tap24  0  5f
-cmux25  tap25  0  5f
-cmux26  tap26  0  5f
-cmux27  tap27  0  5f
-cmux28  tap28  0  5f
-cmux29  tap29  0  5f
-cmux30  tap30  0  5f
-cmux31  tap31  0  5f
+* Mux leaf on tap0 to tap31
+.include "$ROOT/benches/mux_leaf_loads.spice"
 
 * Detector input on tap32: one kit NAND2 input
 xpdin      tap32 vdd pd_in vdd 0  nand2
@@ -135,26 +106,26 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(vdd) v(vbp) v(xdac.leg5) v(xline.t0) v(xline.t32)
+save v(vdd) v(vbp) v(xdac.leg5) v(xline.t0) v(xline.t32) i(vmeter)
 * Top code, reference low
 tran 5p 10n
-wrdata dac_range_top.txt v(vdd) v(vbp) v(xdac.leg5) v(xline.t0) v(xline.t32)
+wrdata dac_range_top.txt v(vdd) v(vbp) v(xdac.leg5) v(xline.t0) v(xline.t32) i(vmeter)
 * Top code, 34.2 uA (5 % less)
 alterparam iref_dc = 34.2u
 reset
 tran 5p 10n
-wrdata dac_range_top_spare.txt v(vdd) v(vbp) v(xdac.leg5) v(xline.t0) v(xline.t32)
+wrdata dac_range_top_spare.txt v(vdd) v(vbp) v(xdac.leg5) v(xline.t0) v(xline.t32) i(vmeter)
 * Bottom code, reference high
 alterparam code = 0
 alterparam iref_dc = 44u
 reset
 tran 5p 10n
-wrdata dac_range_bottom.txt v(vdd) v(vbp) v(xdac.leg5) v(xline.t0) v(xline.t32)
+wrdata dac_range_bottom.txt v(vdd) v(vbp) v(xdac.leg5) v(xline.t0) v(xline.t32) i(vmeter)
 * Bottom code, 46.2 uA (5 % more)
 alterparam iref_dc = 46.2u
 reset
 tran 5p 10n
-wrdata dac_range_bottom_spare.txt v(vdd) v(vbp) v(xdac.leg5) v(xline.t0) v(xline.t32)
+wrdata dac_range_bottom_spare.txt v(vdd) v(vbp) v(xdac.leg5) v(xline.t0) v(xline.t32) i(vmeter)
 .endc
 
 .end

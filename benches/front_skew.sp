@@ -100,39 +100,8 @@ xpd        pd_clk_b  tap32  pd_en  pd_fast  vdd 0           phase_detector
 cwire_t32  tap32     0  3f     $ wire, 30 um from the chain end
 cwire_pdc  pd_clk_b  0  3f     $ wire, 30 um from the clock branch
 
-* Mux leaf on tap0 to tap31: 2 fF of gate diffusion and 3 fF of wire
-cmux0   tap0   0  5f
-cmux1   tap1   0  5f
-cmux2   tap2   0  5f
-cmux3   tap3   0  5f
-cmux4   tap4   0  5f
-cmux5   tap5   0  5f
-cmux6   tap6   0  5f
-cmux7   tap7   0  5f
-cmux8   tap8   0  5f
-cmux9   tap9   0  5f
-cmux10  tap10  0  5f
-cmux11  tap11  0  5f
-cmux12  tap12  0  5f
-cmux13  tap13  0  5f
-cmux14  tap14  0  5f
-cmux15  tap15  0  5f
-cmux16  tap16  0  5f
-cmux17  tap17  0  5f
-cmux18  tap18  0  5f
-cmux19  tap19  0  5f
-cmux20  tap20  0  5f
-cmux21  tap21  0  5f
-cmux22  tap22  0  5f
-cmux23  tap23  0  5f
-cmux24  tap24  0  5f
-cmux25  tap25  0  5f
-cmux26  tap26  0  5f
-cmux27  tap27  0  5f
-cmux28  tap28  0  5f
-cmux29  tap29  0  5f
-cmux30  tap30  0  5f
-cmux31  tap31  0  5f
+* Mux leaf on tap0 to tap31
+.include "$ROOT/benches/mux_leaf_loads.spice"
 
 * The logic input that pd_fast drives
 xpdfload pd_fast  pd_fast_load  vbench 0  bench_inverter

@@ -285,6 +285,21 @@ def rule(title):
     return ["", "-" * 78, title, "-" * 78]
 
 
+def write_text(out, text):
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    with open(out, "w") as handle:
+        handle.write(text)
+
+
+def run_command(main, error_type, name):
+    """main(arguments) as a command: its error_type is printed and exits 1."""
+    try:
+        main(sys.argv[1:])
+    except error_type as error:
+        print(f"{name} error: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
 def header(name, what, target, folder):
     stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
     return [
@@ -438,9 +453,7 @@ def summarise(kind, folder, out, root=ROOT):
     records = [read_bench(folder, bench, known) for bench in BENCHES[kind]]
     writer = crossings_text if kind == "crossings" else mismatch_text
     text, failed = writer(folder, records, known)
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    with open(out, "w") as handle:
-        handle.write(text)
+    write_text(out, text)
     return failed
 
 
@@ -453,8 +466,4 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except SummaryError as error:
-        print(f"summary error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main, SummaryError, "summary")

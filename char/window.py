@@ -19,13 +19,14 @@ import concurrent.futures
 import dataclasses
 import math
 import os
-import re
 import shutil
 import subprocess
-import sys
 import textwrap
 import threading
 import time
+
+from char.summary import figures_of, rule, run_command, write_text
+from measure.steps import BASE_UNITS, span_law_code
 
 ROOT   = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "signoff/alchron.toml"
@@ -45,9 +46,6 @@ CORNERS    = ["tt", "slow", "slow_cold", "fast", "fast_hot"]
 IREF_UA    = [36, 40, 44]
 CODE_LOW   = 0
 CODE_HIGH  = 63
-
-# DAC current (BASE_UNITS + code) / 29 x iref
-BASE_UNITS = 25
 
 # dac_range ends: (code, reference uA)
 TOP    = (63, 36.0)
@@ -73,26 +71,20 @@ def units(code):
     return BASE_UNITS + code
 
 
-def span_law(first, second):
-    """(a, b) of t = a + b / (25 + code) through two (code, span) runs."""
-    (code_1, span_1), (code_2, span_2) = first, second
-    if code_1 == code_2:
-        raise WindowError(f"two runs at code {code_1} give no span law")
-    b = (span_1 - span_2) / (1 / units(code_1) - 1 / units(code_2))
-    return span_1 - b / units(code_1), b
-
-
 def law_crossing(first, second, period=PERIOD_NS):
-    """Real code at which the span law through two runs equals the period.
-    Fails where the span rises with code or never reaches the period."""
-    a, b = span_law(first, second)
-    if not b > 0:
+    """Real code at which the span law t = a + b / (25 + code) through two
+    (code, span) runs equals the period. Fails where the runs share a code,
+    the span rises with code or the law never reaches the period."""
+    if first[0] == second[0]:
+        raise WindowError(f"two runs at code {first[0]} give no span law")
+    code = span_law_code(first, second, period)
+    if code is None:
         raise WindowError(f"span rises with code: {first[1]:.4f} ns at code {first[0]}, "
                           f"{second[1]:.4f} ns at code {second[0]}")
-    if not a < period:
+    if code == math.inf:
         raise WindowError(f"span law through codes {first[0]} and {second[0]} stays above "
-                          f"{period} ns (floor {a:.4f} ns)")
-    return b / (period - a) - BASE_UNITS
+                          f"{period} ns")
+    return code
 
 
 def dac_law(figures):
@@ -200,52 +192,24 @@ def search(run, prediction, floor_ns=None, period=PERIOD_NS):
 
 
 # ---------------------------------------------------------------------------
-# signoff sim output
+# Run folders
 # ---------------------------------------------------------------------------
 
-LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w[\w.+-]*)(?P<changes>(?: [\w.]+=\S+)*): (?P<tail>.*)$")
-PAIR = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
-
-
-def same_value(text, value):
-    try:
-        return math.isclose(float(text), float(value), rel_tol=1e-9, abs_tol=1e-15)
-    except ValueError:
-        return False
-
-
-def run_figures(output, bench, corner, changes, wanted):
-    """{figure: value} of the one line that signoff sim printed for this bench,
-    corner and changes {name: value}. Fails where the line is missing,
-    repeated, or lacks a wanted figure as a finite number."""
-    found = []
-    for line in output.splitlines():
-        match = LINE.match(line.strip())
-        if not match or match["bench"] != bench or match["corner"] != corner:
-            continue
-        told = dict(word.split("=", 1) for word in match["changes"].split())
-        if told.keys() == changes.keys() and all(same_value(told[name], value)
-                                                 for name, value in changes.items()):
-            found.append(match["tail"])
-    label = " ".join([bench, corner, *(f"{name}={value:g}" for name, value in changes.items())])
-    if not found:
-        raise WindowError(f"{label}: signoff sim printed no line for this run")
-    if len(found) > 1:
-        raise WindowError(f"{label}: signoff sim printed {len(found)} lines for this run")
-    if not any(PAIR.match(item.strip()) for item in found[0].split(", ")):
-        raise WindowError(f"{label}: run failed: {found[0].strip()}")
-    values = {}
-    for item in found[0].split(", "):
-        if pair := PAIR.match(item.strip()):
-            try:
-                number = float(pair.group(2))
-            except ValueError:
-                continue
-            if math.isfinite(number):
-                values[pair.group(1)] = number
-    missing = [name for name in wanted if name not in values]
+def run_values(root, name, bench, wanted, output=""):
+    """{figure: value} of the post.log of the one run in build/window/NAME.
+    Fails where the folder holds no run or several, or lacks a wanted figure;
+    the last printed line of signoff sim names the cause."""
+    spec = os.path.join(root, FOLDER, name, "spec", bench)
+    runs = sorted(entry for entry in os.listdir(spec)
+                  if os.path.isdir(os.path.join(spec, entry))) if os.path.isdir(spec) else []
+    printed = [line.strip() for line in output.splitlines() if line.strip()]
+    said = f": {printed[-1]}" if printed else ""
+    if len(runs) != 1:
+        raise WindowError(f"{name}: {len(runs)} run folders in {spec}{said}")
+    values = figures_of(os.path.join(spec, runs[0], "post.log"))
+    missing = [figure for figure in wanted if figure not in values]
     if missing:
-        raise WindowError(f"{label}: no number for {', '.join(missing)}: {found[0].strip()}")
+        raise WindowError(f"{name}: no number for {', '.join(missing)}{said}")
     return values
 
 
@@ -278,25 +242,25 @@ def case_name(corner, iref_ua, code=None):
     return text if code is None else f"{text}_c{code}"
 
 
-def line_span_runner(corner, iref_ua, simulate=simulate):
+def line_span_runner(corner, iref_ua, simulate=simulate, root=ROOT):
     """run(code) of one case: the span of line_span, or WindowError."""
     def run(code):
         name = case_name(corner, iref_ua, code)
         changes = {"code": float(code), "iref_dc": iref_ua * 1e-6}
         status, output = simulate("line_span", corner, changes, name)
-        figures = run_figures(output, "line_span", corner, changes, [SPAN])
+        figures = run_values(root, name, "line_span", [SPAN], output)
         if status != 0:
             raise WindowError(f"{name}: signoff sim exited {status}; see {FOLDER}/{name}.log")
         return figures[SPAN]
     return run
 
 
-def dac_range_run(corner, simulate=simulate):
+def dac_range_run(corner, simulate=simulate, root=ROOT):
     """Figures of dac_range at one corner, and a failure reason or ''."""
     name = f"dac_range_{corner}"
     status, output = simulate("dac_range", corner, {}, name)
     try:
-        figures = run_figures(output, "dac_range", corner, {}, DAC_FIGURES)
+        figures = run_values(root, name, "dac_range", DAC_FIGURES, output)
     except WindowError as error:
         return {}, str(error)
     # A missed dac_range row exits 1 with every figure printed: judged here.
@@ -320,10 +284,6 @@ def dac_misses(corner, figures):
 # ---------------------------------------------------------------------------
 # Writing
 # ---------------------------------------------------------------------------
-
-def rule(title):
-    return ["", "-" * 78, title, "-" * 78]
-
 
 def paragraph(text):
     return textwrap.wrap(text, 78, break_on_hyphens=False)
@@ -525,7 +485,7 @@ def window(out, simulate=simulate, root=ROOT, jobs=JOBS):
 
     dac, problems, misses = {}, [], []
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {corner: pool.submit(dac_range_run, corner, counted) for corner in CORNERS}
+        futures = {corner: pool.submit(dac_range_run, corner, counted, root) for corner in CORNERS}
         for corner in CORNERS:
             try:
                 figures, reason = futures[corner].result()
@@ -542,7 +502,7 @@ def window(out, simulate=simulate, root=ROOT, jobs=JOBS):
         def case(key):
             corner, iref = key
             law = dac_law(dac[corner])
-            runner, tried[key] = line_span_runner(corner, iref, counted), []
+            runner, tried[key] = line_span_runner(corner, iref, counted, root), []
 
             def run(code):
                 try:
@@ -570,9 +530,7 @@ def window(out, simulate=simulate, root=ROOT, jobs=JOBS):
             misses.append(f"crossing at {corner}, {iref} uA lies {crossing.where} codes 0 to 63")
     elapsed = (time.time() - started) / 60
     text = window_text(dac, cases, tried, problems, misses, state, elapsed, count[0], stamp)
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    with open(out, "w") as handle:
-        handle.write(text)
+    write_text(out, text)
     return bool(problems or misses)
 
 
@@ -585,8 +543,4 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except WindowError as error:
-        print(f"window error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main, WindowError, "window")

@@ -14,12 +14,11 @@ import re
 
 import numpy as np
 
-from measure import waves
+from measure import steps, waves
 
 TABLE = "cell_current.txt"
 TARGET = 100e-12          # one coarse step, 3.2 ns over 32 cells
-LSB = 40e-6 / 29          # iref / 29, 40 uA reference
-BASE = 25                 # base leg, LSB
+LSB = 40e-6 / steps.DIODE_UNITS   # 40 uA reference
 
 
 def cell_delay(table, before, after, level):
@@ -85,7 +84,7 @@ def measure(table):
     slope, intercept = np.polyfit(1 / currents, delays, 1)
     return {
         "calibrated_current_ua": calibrated * 1e6,
-        "calibrated_code":       calibrated / LSB - BASE,
+        "calibrated_code":       calibrated / LSB - steps.BASE_UNITS,
         "unstarved_delay_ps":    unstarved * 1e12,
         "unstarved_share_pct":   unstarved / TARGET * 100,
         "intercept_ps":          intercept * 1e12,

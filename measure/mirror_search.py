@@ -164,7 +164,7 @@ def measure(table):
     before = int(np.floor((step - flight[1]) / period))
     after = int(np.floor((time[-1] - flight[1]) / period))
     if before - DRIFT_GAP < 1:
-        raise waves.MeasureError("last trial code held too briefly for a settled value")
+        raise waves.MeasureError("last trial code not held long enough for a settled value")
     if flight[0] + (after - DRIFT_GAP) * period < step:
         raise waves.MeasureError("run ends too soon after the last step")
 

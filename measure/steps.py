@@ -27,6 +27,7 @@ EDGE         = 30e-12
 TRIG_WIDTH   = 2e-9
 TRIG_RATE    = 10e-9
 BASE_UNITS   = 25           # starve_dac base leg, in LSB
+DIODE_UNITS  = 29           # starve_dac reference diode: LSB = iref / 29
 CODE_AFTER   = 4e-9         # coarse may change this long after trig falls
 SUPPLY_STEP  = 0.05
 OUTPUT_CLEAR = 9e-9         # trig_out has left the line, top code, slow_cold
@@ -198,22 +199,30 @@ def span(table, vdd):
     return waves.first_after(t32, start, "t32 rise") - start
 
 
-def law_code(spans):
-    """Real code at which the span law meets the target.
+def span_law_code(first, second, target=TARGET_SPAN):
+    """Real code at which t = a + b / (BASE_UNITS + code) through two
+    (code, span) points meets target: None where the two give no falling
+    law, infinity where the law's floor a lies at or above target."""
+    (code_1, span_1), (code_2, span_2) = first, second
+    if code_1 == code_2:
+        return None
+    x1, x2 = 1.0 / (BASE_UNITS + code_1), 1.0 / (BASE_UNITS + code_2)
+    slope = (span_1 - span_2) / (x1 - x2)
+    if not slope > 0:
+        return None
+    share = (target - span_1) / slope + x1
+    return 1.0 / share - BASE_UNITS if share > 0 else math.inf
 
-    The law is t = a + b / (BASE_UNITS + code), since the starve current is
-    BASE_UNITS + code LSB, through the two probes nearest the target. None where they give no
-    falling law.
-    """
+
+def law_code(spans):
+    """Real code at which the span law through the two probes nearest the
+    target meets it; None where they give no falling law, 64 where the law
+    never reaches the target."""
     probes = sorted(spans, key=lambda code: abs(spans[code] - TARGET_SPAN))[:2]
     if len(probes) < 2:
         return None
-    x1, x2 = (1.0 / (BASE_UNITS + code) for code in probes)
-    slope = (spans[probes[0]] - spans[probes[1]]) / (x1 - x2)
-    if not slope > 0:
-        return None
-    share = (TARGET_SPAN - spans[probes[0]]) / slope + x1
-    return 1.0 / share - BASE_UNITS if share > 0 else 64.0
+    code = span_law_code(*((probe, spans[probe]) for probe in probes))
+    return 64.0 if code == math.inf else code
 
 
 def trim(span_of_code):

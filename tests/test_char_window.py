@@ -141,46 +141,46 @@ def test_failed_run_fails_the_search():
 
 
 # ---------------------------------------------------------------------------
-# signoff sim lines
+# Run folders
 # ---------------------------------------------------------------------------
 
-LINE = ("line_span tt code=20.0 iref_dc=4e-05: span_ns=3.0272, span_fall_ns=3.0362, "
-        "cell_step_min_ps=94.362, rise_fall_max_ps=0.641\n"
-        "Not a sign-off. Schematic of starve_dac; runs in build/window/x/spec\n")
-CHANGES = {"code": 20.0, "iref_dc": 40e-6}
+POST = "span_ns = 3.0272\nspan_fall_ns = 3.0362\nrise_fall_max_ps = 0.641\n"
 
 
-def test_line_parsed():
-    figures = window.run_figures(LINE, "line_span", "tt", CHANGES, ["span_ns"])
+def write_run(root, name, bench, text, run="tt_code_20.0_iref_dc_4e-05"):
+    folder = root / window.FOLDER / name / "spec" / bench / run
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text(text)
+
+
+def test_run_values_read(tmp_path):
+    write_run(tmp_path, "case", "line_span", POST)
+    figures = window.run_values(str(tmp_path), "case", "line_span", ["span_ns"])
     assert figures["span_ns"] == 3.0272
     assert figures["span_fall_ns"] == 3.0362
 
 
 @pytest.mark.parametrize("text", [
     "",
-    "Not a sign-off. Schematic of starve_dac\n",
-    LINE.replace("span_ns=3.0272", "span_ns=3.0x72"),
-    LINE.replace("span_ns=3.0272", "span_ns=none"),
-    LINE.replace("span_ns=3.0272", "span_ns=nan"),
-    LINE.replace("span_ns=3.0272, ", ""),
-    LINE.replace("code=20.0", "code=21.0"),
-    LINE.replace("iref_dc=4e-05", "iref_dc=3.6e-05"),
-    LINE.replace(" tt ", " fast "),
-    LINE.replace(" iref_dc=4e-05", ""),
-    LINE.replace("line_span tt", "line_span_tt"),
-    "line_span tt code=20.0 iref_dc=4e-05: ngspice: timestep too small; see run.log\n",
-    LINE + LINE,
+    "ngspice: timestep too small\n",
+    POST.replace("span_ns = 3.0272", "span_ns = 3.0x72"),
+    POST.replace("span_ns = 3.0272", "span_ns = nan"),
+    POST.replace("span_ns = 3.0272\n", ""),
 ])
-def test_missing_or_garbled_line_fails(text):
+def test_missing_or_garbled_figure_fails(tmp_path, text):
+    write_run(tmp_path, "case", "line_span", text)
     with pytest.raises(window.WindowError):
-        window.run_figures(text, "line_span", "tt", CHANGES, ["span_ns"])
+        window.run_values(str(tmp_path), "case", "line_span", ["span_ns"])
 
 
-def test_corner_name_is_matched_whole():
-    text = LINE.replace(" tt ", " fast_hot ")
+def test_no_run_or_two_runs_fail(tmp_path):
+    with pytest.raises(window.WindowError, match="timestep"):
+        window.run_values(str(tmp_path), "case", "line_span", ["span_ns"],
+                          "line_span tt: ngspice: timestep too small\n")
+    write_run(tmp_path, "case", "line_span", POST)
+    write_run(tmp_path, "case", "line_span", POST, run="tt_code_21.0_iref_dc_4e-05")
     with pytest.raises(window.WindowError):
-        window.run_figures(text, "line_span", "fast", CHANGES, ["span_ns"])
-    assert window.run_figures(text, "line_span", "fast_hot", CHANGES, ["span_ns"])
+        window.run_values(str(tmp_path), "case", "line_span", ["span_ns"])
 
 
 # ---------------------------------------------------------------------------
@@ -199,8 +199,9 @@ def made_up_span(corner, units):
 class Simulator:
     """simulate() on the made-up laws; fails where fail(corner, changes)."""
 
-    def __init__(self, fail=lambda corner, changes: False):
-        self.fail, self.running, self.most, self.lock = fail, 0, 0, threading.Lock()
+    def __init__(self, root, fail=lambda corner, changes: False):
+        self.root, self.fail = root, fail
+        self.running, self.most, self.lock = 0, 0, threading.Lock()
 
     def __call__(self, bench, corner, changes, name):
         with self.lock:
@@ -210,23 +211,28 @@ class Simulator:
         with self.lock:
             self.running -= 1
         label = " ".join([bench, corner, *(f"{key}={value}" for key, value in changes.items())])
+        run = "_".join([corner, *(f"{key}_{value}" for key, value in changes.items())])
+        folder = self.root / window.FOLDER / name / "spec" / bench / run
+        folder.mkdir(parents=True)
         if self.fail(corner, changes):
             return 1, f"{label}: ngspice: timestep too small; see run.log\n"
         if bench == "line_span":
             span = made_up_span(corner, (25 + changes["code"]) * changes["iref_dc"] * 1e6)
+            (folder / "post.log").write_text(f"span_ns = {span:.5g}\nrise_fall_max_ps = 0.6\n")
             return 0, f"{label}: span_ns={span:.5g}, rise_fall_max_ps=0.6\n"
         spans = {"top": made_up_span(corner, 88 * 36), "top_spare": made_up_span(corner, 88 * 34.2),
                  "bottom": made_up_span(corner, 25 * 44), "bottom_spare": made_up_span(corner, 25 * 46.2)}
         top = (1 - CROSSING_UNITS[corner] / (88 * 36)) * 100
         bottom = (CROSSING_UNITS[corner] / (25 * 44) - 1) * 100
-        words = [f"span_{run}_ns={span:.5g}" for run, span in spans.items()]
-        words += [f"spare_top_pct={top:.5g}", f"spare_bottom_pct={bottom:.5g}"]
-        return 0, f"{label}: " + ", ".join(words) + "\n"
+        lines = [f"span_{run}_ns = {span:.5g}" for run, span in spans.items()]
+        lines += [f"spare_top_pct = {top:.5g}", f"spare_bottom_pct = {bottom:.5g}"]
+        (folder / "post.log").write_text("\n".join(lines) + "\n")
+        return 0, f"{label}: figures written\n"
 
 
 def test_record_of_good_runs(tmp_path):
     out = tmp_path / "window.txt"
-    simulator = Simulator()
+    simulator = Simulator(tmp_path)
     failed = window.window(str(out), simulator, root=str(tmp_path))
     text = out.read_text()
     assert not failed
@@ -244,7 +250,7 @@ def test_record_of_good_runs(tmp_path):
 
 def test_search_codes_are_floors(tmp_path):
     out = tmp_path / "window.txt"
-    window.window(str(out), Simulator(), root=str(tmp_path))
+    window.window(str(out), Simulator(tmp_path), root=str(tmp_path))
     row = next(line for line in out.read_text().splitlines() if line.startswith("fast_hot ")).split()
     # 1245 / 36 - 25 = 9.58, 1245 / 40 - 25 = 6.13, 1245 / 44 - 25 = 3.30
     assert [float(word) for word in row[1:4]] == pytest.approx([9.583, 6.125, 3.295], abs=0.01)
@@ -257,7 +263,7 @@ def test_failed_run_is_named_and_fails(tmp_path):
     def fail(corner, changes):
         return corner == "slow" and changes.get("iref_dc", 0) == pytest.approx(40e-6)
 
-    failed = window.window(str(out), Simulator(fail), root=str(tmp_path))
+    failed = window.window(str(out), Simulator(tmp_path, fail), root=str(tmp_path))
     text = out.read_text()
     assert failed
     assert "FAILED: line_span at slow, 40 uA" in text
@@ -269,8 +275,8 @@ def test_failed_run_is_named_and_fails(tmp_path):
 
 def test_failed_dac_range_is_named_and_fails(tmp_path):
     out = tmp_path / "window.txt"
-    failed = window.window(str(out), Simulator(lambda corner, changes: not changes and corner == "tt"),
-                           root=str(tmp_path))
+    simulator = Simulator(tmp_path, lambda corner, changes: not changes and corner == "tt")
+    failed = window.window(str(out), simulator, root=str(tmp_path))
     text = out.read_text()
     assert failed
     assert "FAILED: dac_range at tt" in text

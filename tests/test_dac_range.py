@@ -13,12 +13,18 @@ VDD  = 1.8
 EDGE = 20e-12
 
 
-def range_table(span, launch=2.2e-9, vbp=0.35, leg=0.3, stop=10e-9):
+# Reference of each run in uA, as the deck sets it
+IREF = {"top": 36.0, "top_spare": 34.2, "bottom": 44.0, "bottom_spare": 46.2}
+
+
+def range_table(span, launch=2.2e-9, vbp=0.35, leg=0.3, stop=10e-9, iref=40e-6):
     time = np.arange(0.0, stop, 2e-12)
     t0 = synthetic.pulses(time, [(launch, True)], VDD, EDGE)
     t32 = synthetic.pulses(time, [(launch + span, True)], VDD, EDGE)
+    # The meter reads the reference as a current into its positive node.
     return {"time": time, "v(vdd)": np.full(time.size, VDD), "v(vbp)": np.full(time.size, vbp),
-            "v(xdac.leg5)": np.full(time.size, leg), "v(xline.t0)": t0, "v(xline.t32)": t32}
+            "v(xdac.leg5)": np.full(time.size, leg), "v(xline.t0)": t0, "v(xline.t32)": t32,
+            "i(vmeter)": np.full(time.size, -iref)}
 
 
 def write(folder, run, table):
@@ -40,9 +46,9 @@ def law(current, floor=1.7e-9, charge=50e-9):
 def write_runs(folder, top, bottom):
     """Four runs from the law, the end currents given in units."""
     for run, current in (("top", top), ("bottom", bottom)):
-        write(folder, run, range_table(law(current)))
-        spare = current * dac_range.SPARE_CURRENT[run]
-        write(folder, run + "_spare", range_table(law(spare)))
+        for name in (run, run + "_spare"):
+            units = current * IREF[name] / IREF[run]
+            write(folder, name, range_table(law(units), iref=IREF[name] * 1e-6))
 
 
 @pytest.mark.parametrize("top, bottom", [(2.9e-9, 3.6e-9), (3.6e-9, 2.9e-9)])
@@ -57,22 +63,36 @@ def test_spans_of_each_run(top, bottom):
 # to lose at the top, 30 units 11.11 % to gain at the bottom.
 @pytest.mark.parametrize("end, current, spare", [("top", 36.0, 7.407), ("bottom", 30.0, 11.111)])
 def test_spare_from_the_law(end, current, spare):
-    span_end = law(current)
-    span_spare = law(current * dac_range.SPARE_CURRENT[end])
-    assert dac_range.spare_pct(end, span_end, span_spare) == pytest.approx(spare, abs=0.01)
+    ratio = IREF[end + "_spare"] / IREF[end]
+    span_end, span_spare = law(current), law(current * ratio)
+    assert dac_range.spare_pct(end, span_end, span_spare, ratio) == pytest.approx(spare, abs=0.01)
 
 
 def test_spare_is_negative_past_the_period():
-    span_end = law(30.0)
-    span_spare = law(30.0 * dac_range.SPARE_CURRENT["top"])
-    assert dac_range.spare_pct("top", span_end, span_spare) == pytest.approx(-11.111, abs=0.01)
+    ratio = IREF["top_spare"] / IREF["top"]
+    span_end, span_spare = law(30.0), law(30.0 * ratio)
+    assert dac_range.spare_pct("top", span_end, span_spare, ratio) == pytest.approx(-11.111, abs=0.01)
 
 
 def test_spare_with_runs_swapped_fails():
-    span_end = law(36.0)
-    span_spare = law(36.0 * dac_range.SPARE_CURRENT["top"])
+    ratio = IREF["top_spare"] / IREF["top"]
+    span_end, span_spare = law(36.0), law(36.0 * ratio)
     with pytest.raises(waves.MeasureError):
-        dac_range.spare_pct("top", span_spare, span_end)
+        dac_range.spare_pct("top", span_spare, span_end, ratio)
+
+
+def test_reference_read_from_the_meter():
+    figures = dac_range.run_figures(range_table(3e-9, iref=34.2e-6), "top_spare")
+    assert figures["iref_top_spare_ua"] == pytest.approx(34.2, abs=1e-6)
+
+
+def test_spare_follows_the_metered_reference(tmp_path):
+    """A spare run at 10 % in place of 5 % gives the same spare from the law."""
+    write_runs(tmp_path, 36.0, 30.0)
+    write(tmp_path, "top_spare", range_table(law(36.0 * 0.9), iref=32.4e-6))
+    result = synthetic.run_measure("dac_range", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "spare_top_pct = 7.40" in result.stdout
 
 
 def test_headroom_at_the_top_code():
@@ -106,6 +126,11 @@ def test_missing_run_fails(tmp_path):
     write_runs(tmp_path, 36.0, 30.0)
     os.remove(os.path.join(tmp_path, dac_range.RUNS["bottom_spare"]))
     assert synthetic.run_measure("dac_range", tmp_path).returncode != 0
+
+
+def test_no_reference_current_fails():
+    with pytest.raises(waves.MeasureError):
+        dac_range.reference(range_table(3e-9, iref=0.0))
 
 
 def test_garbled_table_fails(tmp_path):
