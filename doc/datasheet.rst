@@ -497,12 +497,15 @@ Total                  51              160.6 ns from reset release at tt
 5.2 Codes and time per corner
 -----------------------------
 
-The calibration at each corner is summarised in the following table, from
-the top bench (whole circuit, logic under co-simulation) and the trim search
-of the steps bench, both in the CI run of 2026-12-21, commit 311188d
-(schematic, fine_line extracted). The trim search finds the code whose span
-lies nearest 3.2 ns by direct simulation, and the search of the logic lands
-within one code of it.
+The calibration at each corner with a reference of 40 uA is summarised in
+the following table, from the top bench (whole circuit, logic under
+co-simulation) and the trim search of the steps bench, both in the CI run
+of 2026-12-21, commit 311188d (schematic, fine_line extracted). The trim
+search finds the code whose span lies nearest 3.2 ns by direct simulation,
+and the search of the logic lands within one code of it. The reference
+currents are the set value of the bench source, whose 1 MOhm source
+resistance from vdd adds about 1 uA into the pin; the codes are for that
+current.
 
 =============  ==========  =========  ===========  ==========  =========
 Corner         Final code  Span (ns)  Time (ns)    cal_fail    Trim code
@@ -539,7 +542,9 @@ window can lose (code 63 with 36 uA) or gain (code 0 with 44 uA) before its
 span reaches the period. The figures come from ``make window``
 (doc/runs/window.txt, line_span and dac_range runs of 2026-12-21,
 schematic). The search ends at the largest whole code whose span lies at or
-above the period, within one code (section 5.2).
+above the period, within one code (section 5.2). The reference currents are
+the set value of the bench source, whose 1 MOhm source resistance from vdd
+adds about 1 uA into the pin; the codes and spares are for that current.
 
 =========  =======  =======  =======  ===========  ==============
 Corner     36 uA    40 uA    44 uA    Top spare    Bottom spare
@@ -635,20 +640,21 @@ layout alone) in the same CI run, with a median step of 1.165, 2.981,
 
 Further figures of the same run, which no row judges, are given in the
 following table. The power row applies at tt only, and the power at fast
-and fast_hot exceeds 2 mW. The power is that of the analog core; the logic runs as RTL in
-the top bench, and its power from the flow is given beside it.
+and fast_hot exceeds 2 mW. The power is that of the analog core; the logic
+runs as RTL in the top bench, and its power from the flow is given beside
+it (section 8).
 
-===============================================  ======  ======  =========  ======  ========  ====
-Figure                                           tt      slow    slow_cold  fast    fast_hot  Unit
-===============================================  ======  ======  =========  ======  ========  ====
-Delay at coarse 0, fine 0 (steps)                2.946   4.262   4.359      2.156   2.310     ns
-Delay at coarse 31, fine 0 (steps)               6.046   7.376   7.468      5.276   5.436     ns
-Fine range on the path at coarse 31 (steps)      38.4    52.8    94.8       27.9    24.5      ps
-Average power at 100 MHz, analog core (top)      1.948   1.857   1.808      2.241   2.704     mW
-Logic power during calibration (flow)            0.502                                        mW
-Largest fine unit step (fine)                    1.445   1.947   3.677      1.133   0.764     ps
-Fine range, codes 0 to 32 (fine)                 37.5    53.0    96.0       28.1    19.4      ps
-===============================================  ======  ======  =========  ======  ========  ====
+=============================================================  ======  ======  =========  ======  ========  ====
+Figure                                                         tt      slow    slow_cold  fast    fast_hot  Unit
+=============================================================  ======  ======  =========  ======  ========  ====
+Delay at coarse 0, fine 0 (steps)                              2.946   4.262   4.359      2.156   2.310     ns
+Delay at coarse 31, fine 0 (steps)                             6.046   7.376   7.468      5.276   5.436     ns
+Fine range on the path at coarse 31 (steps)                    38.4    52.8    94.8       27.9    24.5      ps
+Average power at 100 MHz, analog core, coarse code held (top)  1.948   1.857   1.808      2.241   2.704     mW
+Logic power during calibration (flow)                          0.502                                        mW
+Largest fine unit step (fine)                                  1.445   1.947   3.677      1.133   0.764     ps
+Fine range, codes 0 to 32 (fine)                               37.5    53.0    96.0       28.1    19.4      ps
+=============================================================  ======  ======  =========  ======  ========  ====
 
 6.3 Curves
 ----------
@@ -899,8 +905,11 @@ reference clocking the search, so it holds during the 160 ns of
 calibration. In operation the clock gate stops the search registers, and
 the flow's estimate with every coarse_code bit written once a trigger at
 100 MHz is 32.8 uW. The whole-circuit bench runs the logic as RTL, so its
-power (row power) counts the analog core alone; with the logic in
-operation the total at tt is the row's figure plus 0.033 mW.
+power (row power) counts the analog core alone, and it writes the coarse
+code before its power window. With the coarse code held between triggers
+the total at tt is at most the row's figure plus 0.033 mW. A new coarse
+code on every trigger at 100 MHz adds the power of the mux select drivers
+and takes the total at tt over the 2 mW limit (fails the row).
 
 At the slow corner sel_ref reaches the core 0.84 ns into the high phase of
 the reference, and the flow times that path over two cycles (design review

@@ -12,14 +12,14 @@ Alchron design review
 The plan was reviewed before design work, and a second review of the plan
 followed. The first review found R1 to R11, the second R12 to R15, and a
 review of the first landed circuit R16 to R19. The flow of the full logic
-brought R20 and R21, a review of the CI-time landing T2, the fastest
-corner, and a review of the landing that closed the specification R22 to
-R27. The following table gives each failing case, its severity, the fix,
-and the test or run that covers it with its result. Results are from
-schematic runs, except for the fine section, which is drawn and judged on
-its extracted netlist. "CI" means the ``signoff run`` of ``.ci/run`` at the
-locked corners of its time: tt, slow, slow_cold and fast up to R21, and
-fast_hot as well from T2 on.
+brought R20 and R21, a review of the CI-time landing T2, the fastest corner,
+and a review of the landing that closed the specification R22 to R27, with
+R27b on its documents. The following table gives each failing case, its
+severity, the fix, and the test or run that covers it with its result.
+Results are from schematic runs, except for the fine section, which is drawn
+and judged on its extracted netlist. "CI" means the ``signoff run`` of
+``.ci/run`` at the locked corners of its time: tt, slow, slow_cold and fast
+up to R21, and fast_hot as well from T2 on.
 
 .. list-table::
    :header-rows: 1
@@ -171,6 +171,11 @@ fast_hot as well from T2 on.
      - Minor
      - pd_fast input delay 0.31 to 0.68 ns from the model parameter files; comment corrected to two periods; starve_dac's units run in strong inversion, 0.26 to 0.43 V of overdrive at 40 uA; the flow reports the logic power in operation.
      - Flow bench: pd_fast setup slack 0.98 ns at slow; logic power 32.8 uW in operation (clock gated, codes written every trigger at 100 MHz) and 503 uW during calibration, typical corner.
+   * - R27b
+     - The power total "row plus 0.033 mW" holds only with the coarse code held; the calibration tables' iref is the bench's set value, about 1 uA below the pin current.
+     - Minor
+     - Both conditions stated where the tables are.
+     - Text only.
 
 2 Run times
 ===========

@@ -147,7 +147,7 @@ corner.
 | Calibration time (cal_time) | at most 200 ns | 160.6 ns | 160.6 ns | schematic, fine_line extracted | all alike | met |
 | Smallest coarse step (coarse_step_low) | at least 80 ps | 97.5 ps | 99.1 ps | schematic, fine_line extracted | fast | met |
 | Largest coarse step (coarse_step_high) | at most 120 ps | 103.4 ps | 102.9 ps | schematic, fine_line extracted | fast | met |
-| Power at 100 MHz, tt (power) | at most 2 mW | 1.95 mW at tt; 1.80 to 2.70 mW over the corners, not judged (analog core; the logic draws 0.50 mW during calibration and 0.033 mW in operation, flow at tt) | 2.70 mW, not judged | schematic, fine_line extracted | tt judged, fast_hot worst | met at tt |
+| Power at 100 MHz, tt (power) | at most 2 mW | 1.95 mW at tt with the coarse code held; a new coarse code on every trigger takes the total over 2 mW at tt (fails); 1.80 to 2.70 mW over the corners, not judged (analog core; the logic draws 0.50 mW during calibration and 0.033 mW in operation, flow at tt) | 2.70 mW, not judged | schematic, fine_line extracted | tt judged, fast_hot worst | met at tt |
 | Median fine step (fine_median) | 0.5 to 4 ps | 0.60 to 2.98 ps | 0.60 ps | fine_line extracted | fast_hot | met |
 | Smallest fine step (fine_monotonic) | at least 0.01 ps | 0.59 ps | 0.59 ps | fine_line extracted | fast_hot | met |
 | Fine step sigma, 30 samples (fine_sigma) | at most 0.5 ps | 0.055 ps | | fine_line extracted | tt | met |
@@ -213,7 +213,9 @@ The DAC sets the starve current to (25 + code) / 29 of iref. The code at
 which the span crosses 3.2 ns at each corner and reference, and the current
 spare at the two ends of the window, are given in the following table
 (`make window`, schematic). The search keeps the largest whole code at or
-above the crossing, within one code.
+above the crossing, within one code. The reference currents are the set
+value of the bench source, whose 1 MOhm source resistance from vdd adds
+about 1 uA into the pin; the codes and spares are for that current.
 
 | Corner | 36 uA | 40 uA | 44 uA | Spare at code 63, 36 uA | Spare at code 0, 44 uA |
 |---|---|---|---|---|---|
