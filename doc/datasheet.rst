@@ -543,8 +543,8 @@ span reaches the period. The figures come from ``make window``
 (doc/runs/window.txt, line_span and dac_range runs of 2026-12-21,
 schematic). The search ends at the largest whole code whose span lies at or
 above the period, within one code (section 5.2). The reference currents are
-the set value of the bench source, whose 1 MOhm source resistance from vdd
-adds about 1 uA into the pin; the codes and spares are for that current.
+set values of the bench source, as in section 5.2, about 1 uA below the
+current into the pin; the codes and spares are for that current.
 
 =========  =======  =======  =======  ===========  ==============
 Corner     36 uA    40 uA    44 uA    Top spare    Bottom spare
